@@ -1,0 +1,94 @@
+// Pitra wake-up sequencer
+
+`timescale 1ns/1ps
+
+module pitra_sequencer #(
+    parameter int HOLD_CYCLES = 8
+) (
+    input  logic CLK,
+    input  logic PD,
+    input  logic RST_N,
+    output logic PWR_EN,
+    output logic AZ_HOLD,
+    output logic READY
+);
+
+    localparam int COUNT_BITS = $clog2(HOLD_CYCLES + 1);
+
+    // Keep the wake-up within 20 cycles
+    if (HOLD_CYCLES < 1 || HOLD_CYCLES > 17) begin : hold_range
+        $error("HOLD_CYCLES must lie from 1 to 17");
+    end
+
+    logic                  clear;
+    logic                  release_meta;
+    logic                  release_sync;
+    logic                  clock_enable;
+    logic                  clock_enable_latched;
+    logic                  gated_clock;
+    logic [COUNT_BITS-1:0] hold_count;
+    logic                  hold_done;
+
+    // Combine the asynchronous clears
+    assign clear = PD | ~RST_N;
+
+    // Synchronise the release of power-down
+    // In power-down CLK still reaches these two flip-flops, the clock-gate
+    // latch and its AND gate. The flip-flops and the latch are held in reset
+    // and the latch holds the AND gate low, so none of their outputs toggles.
+    always_ff @(posedge CLK or posedge clear) begin
+        if (clear) begin
+            release_meta <= 1'b0;
+            release_sync <= 1'b0;
+        end else begin
+            release_meta <= 1'b1;
+            release_sync <= release_meta;
+        end
+    end
+
+    assign PWR_EN = release_sync;
+
+    // Gate the clock of the hold counter
+    // The clock stops again once READY is high, so the sequencer is quiet in
+    // normal operation too.
+    assign clock_enable = release_sync & ~READY;
+
+    always_latch begin
+        if (clear)
+            clock_enable_latched = 1'b0;
+        else if (!CLK)
+            clock_enable_latched = clock_enable;
+    end
+
+    assign gated_clock = CLK & clock_enable_latched;
+
+    // Count the auto-zero hold
+    assign hold_done = (hold_count == COUNT_BITS'(HOLD_CYCLES));
+
+    always_ff @(posedge gated_clock or posedge clear) begin
+        if (clear)
+            hold_count <= '0;
+        else if (!hold_done)
+            hold_count <= hold_count + 1'b1;
+    end
+
+    // Release auto-zero on a falling edge
+    // AZ_HOLD falls at the start of a sample phase, where the forced and the
+    // normal phase 1 are the same state, so the clock generator sees no race
+    // with the amplify edge.
+    always_ff @(negedge gated_clock or posedge clear) begin
+        if (clear)
+            AZ_HOLD <= 1'b1;
+        else if (hold_done)
+            AZ_HOLD <= 1'b0;
+    end
+
+    // Flag the first valid amplify phase
+    always_ff @(posedge gated_clock or posedge clear) begin
+        if (clear)
+            READY <= 1'b0;
+        else if (!AZ_HOLD)
+            READY <= 1'b1;
+    end
+
+endmodule
