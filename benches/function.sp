@@ -121,5 +121,8 @@ let p1_out_mv = p1out*1000
 let p1_idd_ua = -p1idd*1e6
 echo "p1_out_mv = $&p1_out_mv"
 echo "p1_idd_ua = $&p1_idd_ua"
+
+* analysis CPU time, for the CI log
+rusage time
 .endc
 .end

@@ -103,9 +103,11 @@ let cisl_p = cs_p + cf_p + cg_p
 let cisl_n = cs_n + cf_n + cg_n
 echo "island p: cs $&cs_p cf $&cf_p other $&cg_p total $&cisl_p"
 echo "island n: cs $&cs_n cf $&cf_n other $&cg_n total $&cisl_n"
+let cload = @c.xclp.c1[capacitance]
 echo "cs $&cs_p $&cs_n" > noise_caps.txt
 echo "cf $&cf_p $&cf_n" >> noise_caps.txt
 echo "cisl $&cisl_p $&cisl_n" >> noise_caps.txt
+echo "cload $&cload $&cload" >> noise_caps.txt
 
 * set the charge gains of each half
 let kisl_p = cisl_p/cs_p
@@ -147,5 +149,8 @@ setplot noise5
 wrdata noise_p2.txt onoise_spectrum
 setplot noise6
 print all > noise_p2_parts.txt
+
+* analysis CPU time, for the CI log
+rusage time
 .endc
 .end

@@ -1,6 +1,6 @@
 * Pitra clkgen block testbench
 
-* corner (swap these lines for the other corners)
+* Select the corner (swap these five lines for the others)
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -8,31 +8,33 @@
 .param vdd=1.2
 
 .include /work/main/circuits/clkgen.spice
+* Skip the plain Newton start of the operating point. At ss_cold it fails and
+* then takes the transient down with it, while gmin stepping alone converges.
 .options method=gear reltol=1e-4 noopiter
 
-* supplies; the bench drivers have their own, so VDDA carries clkgen alone
+* Supply the bench drivers separately, so VDDA carries clkgen alone
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VBENCH vbench 0 {vdd}
 
-* CLK through a modest inverter, rising at 12.5 ns + k x 25 ns
+* Drive CLK through a modest inverter, rising at 12.5 ns + k x 25 ns
 VCLKIN clkin 0 PULSE({vdd} 0 12.5n 100p 100p 12.4n 25n)
 XBCN clk clkin vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XBCP clk clkin vbench vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBCP clk clkin vbench vbench sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* PWR_EN, as the sequencer drives it: up just after a CLK rise, down mid phase 2
+* Raise PWR_EN just after a CLK rise, as the sequencer does, and drop it in phase 2
 VPENIN penin 0 PWL(0 {vdd} 562.8n {vdd} 562.9n 0 840.5n 0 840.6n {vdd})
 XBPN pwr_en penin vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBPP pwr_en penin vbench vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBPP pwr_en penin vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* AZ_HOLD: down just after a CLK fall, up again mid phase 2
+* Release AZ_HOLD just after a CLK fall, and raise it again in phase 2
 VAZHIN azhin 0 PWL(0 0 625.3n 0 625.4n {vdd} 815.5n {vdd} 815.6n 0)
 XBAN az_hold azhin vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBAP az_hold azhin vbench vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBAP az_hold azhin vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 XDUT clk pwr_en az_hold p1 p1b p1e p1eb p2 p2b az azb en enb hold holdb vdda vssa clkgen
 
-* switch loads
+* Load the lines like the switches
 XLP1 p1 vssa cparasitic c=250f
 XLP1B p1b vssa cparasitic c=250f
 XLP1E p1e vssa cparasitic c=60f
@@ -52,56 +54,56 @@ save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(az) v(azb) v(p2) v(p2b) v(en) v(enb) v
 echo "clkgen_tb: running the transient"
 tran 5p 870n 0 20p
 
-* take thresholds from the supply in use
+* Take thresholds from the supply in use
 meas tran vsup find v(vdda) at=1n
 let half = vsup/2
 let low = vsup*0.1
 let high = vsup*0.9
 let fails = 0
 
-* measure the edge times around the CLK rise at 737.5 ns and fall at 750 ns
+* Find the edge times around the CLK rise at 737.5 ns and fall at 750 ns
 echo "clkgen_tb: timing"
 set actives = ( p1 p1e az p2b enb )
 set complements = ( p1b p1eb azb p2 en )
 foreach sig $actives
-  let fall_$sig = -1
-  let rise_$sig = -1
-  meas tran fall_$sig when v($sig)=$&half fall=1 td=735n
-  meas tran rise_$sig when v($sig)=$&half rise=1 td=745n
+  let at_fall_$sig = -1
+  let at_rise_$sig = -1
+  meas tran at_fall_$sig when v($sig)=$&half fall=1 td=735n
+  meas tran at_rise_$sig when v($sig)=$&half rise=1 td=745n
 end
 foreach sig $complements
-  let rise_$sig = -1
-  let fall_$sig = -1
-  meas tran rise_$sig when v($sig)=$&half rise=1 td=735n
-  meas tran fall_$sig when v($sig)=$&half fall=1 td=745n
+  let at_rise_$sig = -1
+  let at_fall_$sig = -1
+  meas tran at_rise_$sig when v($sig)=$&half rise=1 td=735n
+  meas tran at_fall_$sig when v($sig)=$&half fall=1 td=745n
 end
-let clk_rise = -1
-let clk_fall = -1
-meas tran clk_rise when v(clk)=$&half rise=1 td=735n
-meas tran clk_fall when v(clk)=$&half fall=1 td=745n
+let at_clk_rise = -1
+let at_clk_fall = -1
+meas tran at_clk_rise when v(clk)=$&half rise=1 td=735n
+meas tran at_clk_fall when v(clk)=$&half fall=1 td=745n
 
 let missing = 0
 foreach sig $actives $complements
-  if rise_$sig < 0
+  if at_rise_$sig < 0
     let missing = missing + 1
   end
-  if fall_$sig < 0
+  if at_fall_$sig < 0
     let missing = missing + 1
   end
 end
-if missing > 0 or clk_rise < 0 or clk_fall < 0
+if missing > 0 or at_clk_rise < 0 or at_clk_fall < 0
   echo "FAIL: $&missing edge times not found"
   let fails = fails + 1
 end
 
-* report the delays named in the phase table
-let clk_p2 = (rise_p2 - clk_rise)*1e9
-let clk_en = (rise_en - clk_rise)*1e9
-let clk_p1e = (fall_p1e - clk_rise)*1e9
-let p1e_p1 = (fall_p1 - fall_p1e)*1e9
-let p1_p2 = (rise_p2 - fall_p1)*1e9
-let clkf_p2 = (fall_p2 - clk_fall)*1e9
-let p2_p1 = (rise_p1 - fall_p2)*1e9
+* Report the phase delays
+let clk_p2 = (at_rise_p2 - at_clk_rise)*1e9
+let clk_en = (at_rise_en - at_clk_rise)*1e9
+let clk_p1e = (at_fall_p1e - at_clk_rise)*1e9
+let p1e_p1 = (at_fall_p1 - at_fall_p1e)*1e9
+let p1_p2 = (at_rise_p2 - at_fall_p1)*1e9
+let clkf_p2 = (at_fall_p2 - at_clk_fall)*1e9
+let p2_p1 = (at_rise_p1 - at_fall_p2)*1e9
 echo "clk_p2 = $&clk_p2"
 echo "clk_en = $&clk_en"
 echo "clk_p1e = $&clk_p1e"
@@ -110,49 +112,52 @@ echo "p1_p2 = $&p1_p2"
 echo "clkf_p2 = $&clkf_p2"
 echo "p2_p1 = $&p2_p1"
 
-* gap from the last line of one phase off to the first line of the next on
-let off1 = fall_p1 + (rise_p1b - fall_p1 + abs(rise_p1b - fall_p1))/2
-let on2 = rise_p2
-foreach t_on fall_p2b rise_en fall_enb
+* Measure the gap from the last line of one phase off to the first of the next on
+let off1 = at_fall_p1
+foreach t_off at_rise_p1b at_fall_p1e at_rise_p1eb at_fall_az at_rise_azb
+  let off1 = off1 + ($t_off - off1 + abs($t_off - off1))/2
+end
+let on2 = at_rise_p2
+foreach t_on at_fall_p2b at_rise_en at_fall_enb
   let on2 = on2 - (on2 - $t_on + abs(on2 - $t_on))/2
 end
-let gap12 = (on2 - off1)*1e9
-let off2 = fall_p2
-foreach t_off rise_p2b fall_en rise_enb
+let nonoverlap_12 = (on2 - off1)*1e9
+let off2 = at_fall_p2
+foreach t_off at_rise_p2b at_fall_en at_rise_enb
   let off2 = off2 + ($t_off - off2 + abs($t_off - off2))/2
 end
-let on1 = rise_p1
-foreach t_on fall_p1b rise_p1e fall_p1eb rise_az fall_azb
+let on1 = at_rise_p1
+foreach t_on at_fall_p1b at_rise_p1e at_fall_p1eb at_rise_az at_fall_azb
   let on1 = on1 - (on1 - $t_on + abs(on1 - $t_on))/2
 end
-let gap21 = (on1 - off2)*1e9
-echo "gap12 = $&gap12"
-echo "gap21 = $&gap21"
+let nonoverlap_21 = (on1 - off2)*1e9
+echo "nonoverlap_12 = $&nonoverlap_12"
+echo "nonoverlap_21 = $&nonoverlap_21"
 let delays_ok = clk_p2 <= 1.2 and clk_en <= 1.2
 if delays_ok = 0
   echo "FAIL: CLK to P2 or EN over 1.2 ns"
   let fails = fails + 1
 end
-foreach gap p1_p2 p2_p1 gap12 gap21
+foreach gap p1_p2 p2_p1 nonoverlap_12 nonoverlap_21
   if $gap < 0.15
     echo "FAIL: $gap under 0.15 ns"
     let fails = fails + 1
   end
 end
 
-* time the forced phase 1 that AZ_HOLD starts in the middle of phase 2
-let hold_p2 = -1
-let hold_p1 = -1
-meas tran hold_p2 when v(p2)=$&half fall=1 td=815n
-meas tran hold_p1 when v(p1)=$&half rise=1 td=815n
-let p2_p1_hold = (hold_p1 - hold_p2)*1e9
+* Time the forced phase 1 that AZ_HOLD starts in the middle of phase 2
+let at_hold_p2 = -1
+let at_hold_p1 = -1
+meas tran at_hold_p2 when v(p2)=$&half fall=1 td=815n
+meas tran at_hold_p1 when v(p1)=$&half rise=1 td=815n
+let p2_p1_hold = (at_hold_p1 - at_hold_p2)*1e9
 echo "p2_p1_hold = $&p2_p1_hold"
-if hold_p2 < 0 or hold_p1 < 0 or p2_p1_hold < 0.15
+if at_hold_p2 < 0 or at_hold_p1 < 0 or p2_p1_hold < 0.15
   echo "FAIL: phase gap at the AZ_HOLD rise"
   let fails = fails + 1
 end
 
-* look for overlap of the two phases over the whole run
+* Look for overlap of the two phases over the whole run
 let phase1_on = v(p1) gt half or v(p1b) lt half or v(p1e) gt half or v(p1eb) lt half or v(az) gt half or v(azb) lt half
 let phase2_on = v(p2) gt half or v(p2b) lt half or v(en) gt half or v(enb) lt half
 let both_on = phase1_on and phase2_on
@@ -164,7 +169,7 @@ if overlap > 0
   let fails = fails + 1
 end
 
-* measure 10-90% edges at the loads
+* Measure 10-90% edges at the loads
 echo "clkgen_tb: edges"
 let edge_max = 0
 foreach sig p1 p1b p1e p1eb az azb p2 p2b en enb
@@ -189,7 +194,7 @@ if edge_max > 0.3
   let fails = fails + 1
 end
 
-* average the supply current, running and powered down
+* Average the supply current, running and powered down
 echo "clkgen_tb: current"
 let irun = 0
 let ipd = 0
@@ -204,11 +209,11 @@ if idd_pd > 1
   let fails = fails + 1
 end
 
-* check the states at chosen times
+* Check the states at chosen times
 echo "clkgen_tb: states"
 let state_errors = 0
 
-* check power-down
+* Check power-down
 foreach t 543.5n 556n 845n 856n
   foreach sig p1b p1eb azb p2b enb hold
     meas tran level find v($sig) at=$t
@@ -226,7 +231,7 @@ foreach t 543.5n 556n 845n 856n
   end
 end
 
-* check forced phase 1
+* Check forced phase 1
 foreach t 593.5n 606n 818n
   foreach sig p1 p1e az p2b enb hold
     meas tran level find v($sig) at=$t
@@ -244,7 +249,7 @@ foreach t 593.5n 606n 818n
   end
 end
 
-* check phase 2
+* Check phase 2
 foreach t 743.5n
   foreach sig p2 en p1b p1eb azb holdb
     meas tran level find v($sig) at=$t
@@ -262,7 +267,7 @@ foreach t 743.5n
   end
 end
 
-* check phase 1
+* Check phase 1
 foreach t 756n
   foreach sig p1 p1e az p2b enb holdb
     meas tran level find v($sig) at=$t
@@ -280,7 +285,7 @@ foreach t 756n
   end
 end
 
-* look for glitches over whole intervals
+* Look for glitches over whole intervals
 foreach sig p1b p1eb azb p2b enb hold
   meas tran level min v($sig) from=5n to=562n
   if level < high
@@ -326,7 +331,7 @@ end
 echo "state_errors = $&state_errors"
 let fails = fails + state_errors
 
-* report the result
+* Report the result
 echo "fails = $&fails"
 if fails = 0
   echo "clkgen_tb: PASS"

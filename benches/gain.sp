@@ -1,0 +1,65 @@
+* Pitra gain bench: plus and minus 0.9 of full scale on consecutive cycles
+
+.include circuits/pitra_core.spice
+.include benches/fixture.spice
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 50
+
+* clock, low (sampling) first
+VCKS cks 0 pulse({vdd} 0 12.5n 100p 100p 12.4n 25n)
+XCKD cks clk vdda vssa tb_clkdrv
+
+* logic levels of an awake stage
+VPWR pwr_en 0 {vdd}
+VAZH az_hold 0 0
+
+* inputs: cycles 0-1 zero, then +0.9, -0.9, +0.9, -0.9 of full scale
+.param fs=0.0625 cmi={vdd/2} a={0.9*fs/2}
+VINPS vinps 0 pwl(0 {cmi} 51n {cmi} 51.1n {cmi+a} 76n {cmi+a} 76.1n {cmi-a} 101n {cmi-a} 101.1n {cmi+a} 126n {cmi+a} 126.1n {cmi-a})
+VINNS vinns 0 pwl(0 {cmi} 51n {cmi} 51.1n {cmi-a} 76n {cmi-a} 76.1n {cmi+a} 101n {cmi+a} 101.1n {cmi-a} 126n {cmi-a} 126.1n {cmi+a})
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
+
+* next-stage loads
+VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
+VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
+XLP voutp ld ldb vdda vssa tb_load
+XLN voutn ld ldb vdda vssa tb_load
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(voutp) v(voutn) v(vcm) i(VDDA)
+tran 20p 150n
+let vdiff = v(voutp) - v(voutn)
+
+* outputs at the CLK falling edges of cycles 4 and 5
+meas tran vpos find vdiff at=124.8n
+meas tran vneg find vdiff at=149.8n
+let gain = (vpos - vneg)/(2*0.9*0.0625)
+let error_pct = 100*(gain/8 - 1)
+echo "error_pct = $&error_pct"
+
+* end of phase 1: outputs held at VCM, stage 3 off
+meas tran p1out find vdiff at=137.3n
+meas tran p1cmp find v(voutp) at=137.3n
+meas tran p1cmn find v(voutn) at=137.3n
+meas tran p1vcm find v(vcm) at=137.3n
+meas tran p1idd find i(VDDA) at=137.3n
+let p1_out_mv = 1000*p1out
+let p1_cm_mv = 1000*((p1cmp + p1cmn)/2 - p1vcm)
+let p1_idd_ua = -1e6*p1idd
+echo "p1_out_mv = $&p1_out_mv"
+echo "p1_cm_mv = $&p1_cm_mv"
+echo "p1_idd_ua = $&p1_idd_ua"
+
+* analysis CPU time, for the CI log
+rusage time
+.endc
+.end

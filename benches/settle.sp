@@ -1,0 +1,58 @@
+* Pitra settle bench: full- and quarter-scale steps from the opposite output
+
+.include circuits/pitra_core.spice
+.include benches/fixture.spice
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 50
+
+* CLK at the pin: 25 ns cycles, with the amplify phase held 40 ns in the
+* measured cycles 2, 3, 5 and 6 (rising at 62.5, 115, 192.5 and 245 ns)
+* The source is inverted by the driver.
+VCKS cks 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0 25n 0 25.1n {vdd} 37.5n {vdd} 37.6n 0 50n 0 50.1n {vdd}
++ 62.5n {vdd} 62.6n 0 102.5n 0 102.6n {vdd} 115n {vdd} 115.1n 0 155n 0 155.1n {vdd}
++ 167.5n {vdd} 167.6n 0 180n 0 180.1n {vdd} 192.5n {vdd} 192.6n 0 232.5n 0 232.6n {vdd}
++ 245n {vdd} 245.1n 0 285n 0 285.1n {vdd})
+XCKD cks clk vdda vssa tb_clkdrv
+
+* logic levels of an awake stage
+VPWR pwr_en 0 {vdd}
+VAZH az_hold 0 0
+
+* inputs, changed 1 ns into each phase 1: -FS, +FS, -FS, -FS/4, +FS/4, -FS/4
+.param fs=0.0625 cmi={vdd/2} a={fs/2} q={fs/8}
+VINPS vinps 0 pwl(0 {cmi} 26n {cmi} 26.1n {cmi-a} 51n {cmi-a} 51.1n {cmi+a} 103.5n {cmi+a} 103.6n {cmi-a}
++ 156n {cmi-a} 156.1n {cmi-q} 181n {cmi-q} 181.1n {cmi+q} 233.5n {cmi+q} 233.6n {cmi-q})
+VINNS vinns 0 pwl(0 {cmi} 26n {cmi} 26.1n {cmi+a} 51n {cmi+a} 51.1n {cmi-a} 103.5n {cmi-a} 103.6n {cmi+a}
++ 156n {cmi+a} 156.1n {cmi+q} 181n {cmi+q} 181.1n {cmi-q} 233.5n {cmi-q} 233.6n {cmi+q})
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
+
+* next-stage loads: closed 0.6 ns after CLK rises, opened 0.1 ns before it falls
+VLD ld 0 pwl(0 0 13.1n 0 13.2n {vdd} 24.8n {vdd} 24.9n 0 38.1n 0 38.2n {vdd} 49.8n {vdd} 49.9n 0
++ 63.1n 0 63.2n {vdd} 102.3n {vdd} 102.4n 0 115.6n 0 115.7n {vdd} 154.8n {vdd} 154.9n 0
++ 168.1n 0 168.2n {vdd} 179.8n {vdd} 179.9n 0 193.1n 0 193.2n {vdd} 232.3n {vdd} 232.4n 0
++ 245.6n 0 245.7n {vdd} 285n {vdd})
+BLDB ldb 0 v={vdd} - v(ld)
+XLP voutp ld ldb vdda vssa tb_load
+XLN voutn ld ldb vdda vssa tb_load
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(voutp) v(voutn) v(clk) v(xdut.p2)
+tran 10p 286n
+
+* waveforms for benches/measure.py settle
+let vdiff = v(voutp) - v(voutn)
+wrdata settle_wave.txt vdiff v(clk) v(xdut.p2)
+
+* analysis CPU time, for the CI log
+rusage time
+.endc
+.end

@@ -1,0 +1,53 @@
+* Pitra start-up bench: supplies ramped from zero with reset held low
+
+.include circuits/pitra_core.spice
+.include circuits/pitra.spice
+.include benches/fixture.spice
+
+* supplies ramped from zero in 200 ns; VCM follows VDDA
+VDDA vdda 0 pwl(0 0 200n {vdd})
+VDDD vddd 0 pwl(0 0 200n {vddd})
+VSSA vssa 0 0
+VCMS vcms 0 pwl(0 0 200n {vdd/2})
+RCM vcms vcm 50
+
+* clock, low (sampling) first; its driver runs from the ramping supply
+VCKS cks 0 pulse({vdd} 0 12.5n 100p 100p 12.4n 25n)
+XCKD cks clk vdda vssa tb_clkdrv
+
+* reset held low through the ramp, power-down never requested
+VRST rstin 0 pwl(0 0 200n 0 200.1n {vddd})
+RRST rstin rst_n 50
+VPD pdin 0 0
+RPD pdin pd 50
+
+* inputs: +0.8 and -0.8 of full scale on alternate cycles, so a wrong state shows
+.param fs=0.0625 a={0.8*fs/2}
+VSGN sgn 0 pulse(1 -1 26n 100p 100p 24.9n 50n)
+BINP vinps 0 v=v(vcms) + {a}*v(sgn)
+BINN vinns 0 v=v(vcms) - {a}*v(sgn)
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+XDUT vinp vinn voutp voutn vcm clk pd rst_n ready vdda vssa vddd 0 pitra
+XCR ready 0 cap_cmim w=5u l=5u
+
+* next-stage loads
+VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
+VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
+XLP voutp ld ldb vdda vssa tb_load
+XLN voutn ld ldb vdda vssa tb_load
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(voutp) v(voutn) v(vcm) v(ready) v(clk)
+tran 50p 951n
+
+* waveforms for benches/measure.py cycles
+wrdata cycles_wave.txt v(voutp) v(voutn) v(vcm) v(ready) v(clk)
+
+* analysis CPU time, for the CI log
+rusage time
+.endc
+.end

@@ -1,0 +1,52 @@
+* Pitra wake-up bench: PD released at a CLK edge, 40 cycles with the sequencer
+
+.include circuits/pitra_core.spice
+.include circuits/pitra.spice
+.include benches/fixture.spice
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VSSA vssa 0 0
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 50
+
+* clock, low (sampling) first
+VCKS cks 0 pulse({vdd} 0 12.5n 100p 100p 12.4n 25n)
+XCKD cks clk vdda vssa tb_clkdrv
+
+* reset pulse at the start, power-down released at the CLK falling edge at 100 ns
+VRST rstin 0 pwl(0 0 20n 0 20.1n {vddd})
+RRST rstin rst_n 50
+VPD pdin 0 pwl(0 {vddd} 100n {vddd} 100.1n 0)
+RPD pdin pd 50
+
+* inputs: +0.8 and -0.8 of full scale on alternate cycles, so a wrong state shows
+.param fs=0.0625 cmi={vdd/2} a={0.8*fs/2}
+VINPS vinps 0 pulse({cmi+a} {cmi-a} 26n 100p 100p 24.9n 50n)
+VINNS vinns 0 pulse({cmi-a} {cmi+a} 26n 100p 100p 24.9n 50n)
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+XDUT vinp vinn voutp voutn vcm clk pd rst_n ready vdda vssa vddd 0 pitra
+XCR ready 0 cap_cmim w=5u l=5u
+
+* next-stage loads
+VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
+VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
+XLP voutp ld ldb vdda vssa tb_load
+XLN voutn ld ldb vdda vssa tb_load
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(voutp) v(voutn) v(vcm) v(ready) v(clk)
+tran 50p 1126n
+
+* waveforms for benches/measure.py cycles
+wrdata cycles_wave.txt v(voutp) v(voutn) v(vcm) v(ready) v(clk)
+
+* analysis CPU time, for the CI log
+rusage time
+.endc
+.end
