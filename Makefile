@@ -1,13 +1,15 @@
 # Pitra
 
 PYTHON ?= /usr/bin/python3
-CONFIG := signoff/pitra.toml
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all sequencer test unit signoff typical review cpu clean
+.PHONY: all setup sequencer test unit signoff typical review cpu clean
 
 all: sequencer
+
+setup:
+	sh scripts/setup.sh
 
 # Build the sequencer for d_cosim and run its reset test
 sequencer: build/sequencer/pitra_sequencer.vvp
@@ -16,29 +18,34 @@ build/sequencer/pitra_sequencer.vvp: rtl/pitra_sequencer.sv tests/blocks/sequenc
 	sh scripts/build_sequencer.sh
 
 # Tests of the project's own measurement scripts
-unit:
+unit: setup
 	$(PYTHON) -m pytest -v tests
 
-# The whole sign-off, then the open items
+# Every configuration, whole; then the open items and each bench's CPU time
 signoff: sequencer
-	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	$(PYTHON) scripts/bench_times.py build/signoff/pitra; \
 	exit $$status
 
-test: sequencer unit signoff
+test: setup sequencer unit signoff
 
 # Run the stage at one corner and print its figures
 typical: sequencer
-	for bench in function gain settle power stability; do \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	for bench in function gain settle power stability noise; do \
+	    signoff sim signoff/pitra.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# Review runs: operating-point table and switch on-resistance
+# Operating-point table and switch on-resistance, into review/results
 review: sequencer
 	sh review/run_review.sh
 
-# CPU seconds per simulated clock cycle of the whole stage
+# CPU seconds per simulated clock cycle of the whole stage at ss_cold
 cpu: sequencer
 	sh scripts/cpu_per_cycle.sh ss_cold
 

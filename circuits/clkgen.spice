@@ -43,13 +43,13 @@ XMD1N D1 S1B VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u
 XMD1P D1 S1B VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * 265 fF in 150 ps at tt; on in power-down, so minimum L
 XMP1BN P1B D1 VSSA VSSA sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-XMP1BP P1B D1 VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+XMP1BP P1B D1 VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 * sized for a sharp P1 rise
 XMD2N D2 D1 VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMD2P D2 D1 VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * 265 fF in 150 ps at tt; L=0.15u halves its power-down leakage
 XMP1N P1 D2 VSSA VSSA sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-XMP1P P1 D2 VDDA VDDA sg13_lv_pmos w=36u l=0.15u ng=1 ad=12.24p as=12.24p pd=72.68u ps=72.68u
+XMP1P P1 D2 VDDA VDDA sg13_lv_pmos w=36u l=0.15u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
 
 * Drive the early phase
 * XB pMOS widest, P1E falls straight from XB
@@ -87,7 +87,7 @@ XMS2P2 S2B X VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * Drive P2 and EN, then the complements one stage later
 * 160 fF in 150 ps at tt; L=0.18u for leakage
 XMP2N P2 S2B VSSA VSSA sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMP2P P2 S2B VDDA VDDA sg13_lv_pmos w=14u l=0.18u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XMP2P P2 S2B VDDA VDDA sg13_lv_pmos w=14u l=0.18u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
 * 45 fF; L=0.15u for leakage
 XMENN EN S2B VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMENP EN S2B VDDA VDDA sg13_lv_pmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -3,7 +3,7 @@
 .subckt dzbias DZBP DZBN PWR_EN VDDR VDDA VSSA
 
 * stage-3 replica string, eight times stage 3; the resistor takes what the replicas leave of VDDR
-XMRP DZBP DZBP VDDR VDDA sg13_lv_pmos w=10.7u l=0.13u ad=3.638p as=3.638p pd=22.08u ps=22.08u
+XMRP DZBP DZBP VDDR VDDA sg13_lv_pmos w=10.7u l=0.13u ng=2 ad=2.033p as=3.638p pd=11.46u ps=22.76u
 XRREP DZBP DZBN VSSA rsil w=0.5u l=700u b=0
 XMRN DZBN DZBN VSSA VSSA sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

@@ -1,13 +1,9 @@
-* Mid-supply switch on-resistance at ss_cold
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.temp -40
-.param vdd=1.08
+* Pitra mid-supply switch on-resistance
 
-.include /work/main/circuits/sampler.spice
-.include /work/main/circuits/capnet.spice
-.include /work/main/circuits/cmfb.spice
+.include circuits/sampler.spice
+.include circuits/capnet.spice
+.include circuits/cmfb.spice
+.include circuits/ringamp.spice
 
 * supplies and static control levels
 VDDA VDDA 0 {vdd}
@@ -52,51 +48,62 @@ VTRIM2 TRIM2 X 1m
 XCM3 X X TRIM3 X X OFF ON OFF ON ON OFF VDDA VSSA cmfb
 VHOLD TRIM3 X 1m
 
+* ring amplifier auto-zero, AZ closed and stage 3 held off
+* N1 is held at X by name, so it also sinks the stage-1 current and IN carries only the switch current.
+XRA AZIN X X VDDA VSSA ON OFF OFF ON VDDA VDDA VSSA ringamp
+VAZN1 XRA.N1 X 0
+VAZIN AZIN X 1m
+
 .control
 set num_threads=1
 set numdgt=4
-echo "switch_ron: sweeping 0.2 V to 0.9 V at ss_cold"
+
+* shunt every node with 1 Tohm
+* Without it a sweep point now and then settles on a wrong solution, with every switch
+* about 17 % high. The shunt removes that and adds under 1e-4 of error.
+option rshunt=1e12
+
+save v(x) i(VINP) i(VINN) i(VSHORT) i(VRESET) i(VC1TP) i(VC1BP) i(VC2OP) i(VTRIM2) i(VHOLD) i(VAZIN)
+
+echo "switch_ron: sweeping 0.2 V to 0.9 V"
 dc VX 0.2 0.9 0.025
 let v_node = v(x)
-let r_in_p = 1m/abs(i(vinp))
-let r_in_n = 1m/abs(i(vinn))
-let r_short = 1m/abs(i(vshort))
-let r_reset = 1m/abs(i(vreset))
-let r_p1_vcm = 1m/abs(i(vc1tp))
-let r_p1_vcmb = 1m/abs(i(vc1bp))
-let r_p2_out = 1m/abs(i(vc2op))
-let r_p2_trim = 2m/abs(i(vtrim2))
-let r_hold = 1m/abs(i(vhold))
+let r_in_p_ohm = 1m/abs(i(vinp))
+let r_in_n_ohm = 1m/abs(i(vinn))
+let r_short_ohm = 1m/abs(i(vshort))
+let r_reset_ohm = 1m/abs(i(vreset))
+let r_p1_vcm_ohm = 1m/abs(i(vc1tp))
+let r_p1_vcmb_ohm = 1m/abs(i(vc1bp))
+let r_p2_out_ohm = 1m/abs(i(vc2op))
+let r_p2_trim_ohm = 2m/abs(i(vtrim2))
+let r_hold_ohm = 1m/abs(i(vhold))
+let r_az_ohm = 1m/abs(i(vazin))
 
-set outfile = /work/main/review/results/switch_ron_ss_cold.txt
-echo "made by review/switch_ron.sp at ss_cold (mos_ss, res_wcs, cap_wcs, -40 C, vdd 1.08 V); on-resistance in ohm, 1 mV across each closed switch" > $outfile
-echo "" >> $outfile
-echo "node_v  in_p  in_n  short  reset  cmfb_p1_vcm  cmfb_p1_vcmb  cmfb_p2_out  cmfb_p2_trim  cmfb_hold" >> $outfile
+* print the sweep as rows tagged "sweep"
+echo "sweep node_v in_p in_n short reset cmfb_p1_vcm cmfb_p1_vcmb cmfb_p2_out cmfb_p2_trim cmfb_hold az"
 let k = 0
 while k < length(v_node)
   let c0 = v_node[k]
-  let c1 = r_in_p[k]
-  let c2 = r_in_n[k]
-  let c3 = r_short[k]
-  let c4 = r_reset[k]
-  let c5 = r_p1_vcm[k]
-  let c6 = r_p1_vcmb[k]
-  let c7 = r_p2_out[k]
-  let c8 = r_p2_trim[k]
-  let c9 = r_hold[k]
-  echo "$&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&c8 $&c9" >> $outfile
+  let c1 = r_in_p_ohm[k]
+  let c2 = r_in_n_ohm[k]
+  let c3 = r_short_ohm[k]
+  let c4 = r_reset_ohm[k]
+  let c5 = r_p1_vcm_ohm[k]
+  let c6 = r_p1_vcmb_ohm[k]
+  let c7 = r_p2_out_ohm[k]
+  let c8 = r_p2_trim_ohm[k]
+  let c9 = r_hold_ohm[k]
+  let c10 = r_az_ohm[k]
+  echo "sweep $&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&c8 $&c9 $&c10"
   let k = k + 1
 end
 
+* print the worst of each switch over the output swing
 echo "switch_ron: worst over 0.35 V to 0.85 V"
-echo "" >> $outfile
-echo "worst over 0.35 V to 0.85 V" >> $outfile
 let in_window = (v_node gt 0.349) * (v_node lt 0.851)
-foreach name r_in_p r_in_n r_short r_reset r_p1_vcm r_p1_vcmb r_p2_out r_p2_trim r_hold
+foreach name r_in_p_ohm r_in_n_ohm r_short_ohm r_reset_ohm r_p1_vcm_ohm r_p1_vcmb_ohm r_p2_out_ohm r_p2_trim_ohm r_hold_ohm r_az_ohm
   let worst = vecmax($name * in_window)
-  echo "$name $&worst"
-  echo "$name $&worst" >> $outfile
+  echo "$name = $&worst"
 end
-echo "switch_ron: table written to $outfile"
 .endc
 .end

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut of the stage, with its
+cause and the fix. Figures name the run that gave them. Runs marked "prototype"
+used a one-half deck with ideal bench switches around the ring amplifier; they
+are not kept in the project, because the whole-stage benches replaced them.
+
+Ring amplifier
+--------------
+
+Wide single-finger devices simulate wrong
+   A 32 um pMOS drawn as one finger carried 2 uA where a 16 um one carried
+   40 uA at the same bias (tt, 27 C, plain ngspice on the kit's sg13_lv_pmos).
+   Single fingers above about 14 um leave the model's valid range. Every device
+   in the project keeps fingers at 10 um or less, with ``ng`` or ``m`` and the
+   kit's junction formulas for the finger count.
+
+A stage-2 current set by series current sources rings
+   The first stage 2 had the dead-zone bias mirrors in series with its
+   devices, so the replica set the whole stage-2 current. In the prototype the
+   output then rang rail to rail with a period of about 5 ns, and with milder
+   mirrors it still left 20 to 60 mV of ripple. The mirrors make stage 2 a
+   current-source-loaded stage with a gain in the hundreds, which moves its
+   output pole far below the loop crossover. Stage 2 is now a self-biased
+   inverter pair around the dead-zone resistor, and the dead-zone bias adds its
+   current through a small starved branch in parallel.
+
+An added current sink clamps the stage-3 drive
+   Adding the replica current with plain sources at the resistor ends settled
+   in 7 to 10 ns in the prototype, but the sink at N2N kept N2N at least
+   ``I R`` below VDDR, so the nMOS of stage 3 never turned fully on after an
+   overshoot. The added current now flows through devices gated by stage 1,
+   which turn off with their half of stage 2.
+
+A pMOS pass device cannot pass a low stage-3 gate
+   With a single pMOS between N2P and the stage-3 pMOS gate, the gate stuck
+   near 0.47 V when N2P fell, one threshold above ground. Both pass devices are
+   now transmission gates driven by EN and ENB.
+
+Holding the resistor ends would short VDDR through the resistor
+   Holding N2P at VDDR and N2N at VSSA in phase 1 puts VDDR across the dead-zone
+   resistor, 240 uA at 5 kohm. The hold devices sit on the stage-3 side of the
+   pass gates instead.
+
+Long stage-1 devices make the loop too slow
+   With L = 1 um in stages 1 and 2 the prototype output oscillated rail to rail
+   at about 200 MHz: the stage-1 output took about 1 ns to swing, against an
+   output slew of 0.5 V/ns. L = 0.3 um (Vtn + abs(Vtp) = 0.86 V at ss_cold
+   from the threshold sweep) with a small diode load on N1 fixed it.
+
+Too small a dead zone leaves stage 3 conducting
+   A 5 kohm resistor gave 0.1 V of drop at tt against the 0.34 V that stage 3
+   needs to turn off (1.2 V less the two minimum-length thresholds), so both
+   stage-3 devices conducted about 150 uA at rest and the loop oscillated. The
+   resistor is now 8.3 kohm (rsil, 0.5 um by 600 um).
+
+Output common mode 45 mV above VCM
+   The first whole-stage function run (tt) left the output common mode 41 to
+   49 mV above VCM. Switch charge shifts both summing nodes, and a trim device
+   of 0.5/1 um could not pull that out through the common-mode feedback. The
+   trim device is now 3/0.3 um, as strong as the stage-1 nMOS, and the function
+   run at tt gives 8 mV.
+
+Slow final settling
+   The whole-stage settle bench at tt (schematic) gives 16.9 ns for full scale
+   and 18.9 ns for quarter scale, against 10 ns. The output slews in about
+   4 ns, overshoots by about 25 mV per side, and then creeps back, because
+   stage 3 sits deep in its 0.6 V dead zone and only sub-threshold current
+   corrects the last millivolts. A smaller resistor settles faster but rings.
+   Attempts so far: (1) R = 12.4 kohm, stage 1 at L = 0.5 um, prototype 11 to
+   12 ns single-ended, but 26 mV errors in the whole stage; (2) the current
+   design, 16.9 ns. The settle rows stay in ``signoff/pending``.
+
+Benches and scripts
+-------------------
+
+A ``>`` inside ``let`` is a redirection
+   In an ngspice control block, ``let x = (time > t0)`` wrote a file named
+   ``t0)`` and left ``x`` empty. The settle and wake-up arithmetic moved into
+   ``benches/measure.py``, which has tests; comparisons left in decks are in
+   ``if`` and ``while`` only.
+
+The settling window caught the next-stage switch
+   The mean over the last 2 ns of a held amplify phase included the instant the
+   next-stage switch opens, 0.1 ns before CLK falls, and the settle time came
+   out as the whole 40 ns. The window now ends 0.5 ns before CLK falls.
+
+Junction leakage drags a floating node at 125 C
+   In the noise deck a 1 pS path to ground let the 0.1 to 0.3 nA junction
+   leakage pull TRIM to 0.8 V and rail the output. The noise deck uses 100 nS to
+   1 uS paths to a noiseless reference, with their poles below 150 kHz.
+
+ngspice misreports the total noise of OSDI devices
+   In ngspice 45 the per-device total in the integrated-noise summary is wrong
+   for OSDI devices (an rsil and 1 pF alone read 1.58 mV against 64.18 uV). The
+   noise script sums the named parts instead.
+
+The clock generator's operating point fails at ss_cold
+   The block bench stopped with "timestep too small" at the start of the
+   transient at ss_cold. ``.options noopiter`` lets gmin stepping find the
+   operating point.

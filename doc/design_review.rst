@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed twice before design work began. Both reviews read only the
+specification and the plan, and worked concrete failing cases by hand. The table
+keeps each case that held for the plan, its severity, what was done about it, and
+the test or run in this project that covers it. Where a run has not been built yet,
+the row says so and the item is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 250 fF auto-zero coupling capacitor freezes about 260 to 300 uV of kT/C
+       on the summing node at 125 C, above the 200 uV noise limit.
+     - Serious
+     - No coupling capacitor. The summing node is the stage-1 gate and is
+       auto-zeroed directly.
+     - ``benches/noise.sp`` integrates the .noise of each summing node at the end
+       of phase 1 and refers it through the charge transfer.
+       ``tests/test_noise.py`` checks the integration on an RC against kT/C.
+   * - R2
+     - With only stage 1 auto-zeroed, stage 2 sits open loop in phase 1 and turns
+       stage 3 on, pulling the outputs off VCM and drawing current.
+     - Serious
+     - Stage 3 gates are held at their off rails in phase 1 through hold devices,
+       behind transmission gates from the resistor ends, so the resistor never
+       sees VDDR across it.
+     - ``benches/gain.sp`` and ``benches/function.sp`` print the differential
+       output, the output common mode and the VDDA current at the end of phase 1
+       (``p1_out_mv``, ``p1_cm_mv``, ``p1_idd_ua``).
+   * - R3
+     - At ss, 1.08 V, -40 C the minimum-length thresholds add up to more than the
+       supply, so self-biased stages and mid-supply switches starve.
+     - Serious
+     - Stages 1 and 2 use L = 0.3 um (Vtn + abs(Vtp) = 0.86 V at ss_cold, against
+       1.07 V at minimum length); mid-supply switches use L = 0.5 um; stage 3
+       keeps the minimum length.
+     - ``make review``: the operating-point table at five corners and the switch
+       on-resistance sweep at ss_cold (``review/results``). Settle, gain and
+       function run at ss_cold in sign-off.
+   * - R4
+     - No single dead-zone resistor gives a dead zone at every corner, because the
+       self-biased stage-2 current and the needed drop scale differently.
+     - Serious
+     - A dead-zone bias block adds a replica-controlled current to stage 2. In this
+       first cut its share is small and stage 2 is still mostly self-biased; the
+       corner spread is recorded, not yet closed.
+     - ``make review`` operating-point table (stage-3 idle current and dead-zone
+       drop at five corners); the stability and gain rows at every corner.
+   * - R5
+     - With the bottom plates shorted and floating, the common-mode loop is five to
+       six times the differential one and may limit-cycle.
+     - Serious
+     - Each bottom-plate node carries 0.7 pF of cap_cmim to VSSA, charged by the
+       input in phase 1.
+     - ``benches/stability.sp`` includes a 100 mV step of the input common mode.
+   * - R6
+     - In power-down, the output reset ties the outputs to VCM while VDDR is
+       clamped, forward-biasing stage-3 junctions through the VCM pin.
+     - Serious
+     - In power-down every switch to VCM, OUT or a summing node is open, the
+       outputs are clamped to VSSA, and every ring-amplifier n-well is on VDDA.
+     - ``benches/pdcurrent.sp`` sums the current of VDDA, VDDD, VCM, VINP and
+       VINN at ff_hot and prints each pin.
+   * - R7
+     - The settling budget did not close at ss_cold once the slow-corner clock path
+       and the charge of a load that holds the opposite sample were counted.
+     - Serious
+     - The budget was rebuilt at ss_cold with 2 ns of margin and stage 3 sized for
+       the slewing charge.
+     - ``benches/settle.sp`` (with ``benches/measure.py``) prints the CLK-to-phase-2
+       delay and the end of slewing of each step.
+   * - R8
+     - TRIM is refreshed only in phase 2, so it cannot settle while auto-zero is
+       held after power-down.
+     - Serious
+     - A switch ties TRIM to VCMB while HOLD is high.
+     - ``benches/wakeup.sp`` runs 40 cycles and judges the differential and
+       common-mode outputs against cycle 40.
+   * - R9
+     - Without a reset the sequencer can wake up counting done, with READY high
+       before the outputs are valid.
+     - Serious
+     - RST_N must be held low until both supplies are in range.
+     - ``benches/startup.sp`` holds RST_N low through the 200 ns ramp, and a READY
+       before the outputs settle fails. The Icarus reset test releases reset with
+       PD already low.
+   * - R10
+     - The first CPU estimate put CI at 42 minutes on 8 cores before the flow.
+     - Minor
+     - Budgets are counted in clock cycles, and each bench's CPU time is logged.
+     - ``scripts/bench_times.py`` in the CI log; ``make cpu`` measures CPU seconds
+       per cycle at ss_cold.
+   * - R11
+     - The MIM mismatch was under-budgeted.
+     - Minor
+     - Every unit capacitor is its own instance, and the gain budget counts 0.25 %
+       at 3 sigma.
+     - The row ``gain_error_mismatch`` draws 20 samples at every corner.
+   * - R12
+     - A hard power-switch turn-on into the VDDR decoupling draws tens of mA.
+     - Minor
+     - The power switch turns on slew-limited (VDDR rises in 19 to 38 ns).
+     - ``tests/blocks/bias_tb.sp`` feeds VDDA through 1 nH and 0.2 ohm and
+       prints the peak current and the dip. It is a block bench outside sign-off.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At ss_cold a replica that sets the whole stage-2 current asks for almost no
+       current, so stage 2 starves.
+     - Serious
+     - Stage 2 is a self-biased inverter with its own current at every corner; the
+       replica only adds current through a starved branch, and dzbias has a
+       minimum current of its own.
+     - ``make review`` operating-point table at ss_cold; settle at ss_cold.
+   * - 2
+     - A stage that wakes up in a wrong, still state passes wake-up and start-up
+       benches that compare outputs only with their own final value.
+     - Serious
+     - Both benches drive plus and minus 0.8 of full scale on alternate cycles and
+       require the settled swing within 6 mV of eight times the input and the
+       output common mode within 30 mV of VCM, or they report 41 cycles.
+     - ``benches/measure.py cycles``; ``tests/test_measure.py`` has a stuck stage
+       and an off common mode, each of which must give 41.
+   * - 3
+     - Switch charge can leave the output common mode tens of millivolts off VCM
+       while every row is met.
+     - Serious
+     - The trim device is as strong as the stage-1 nMOS, so the common-mode
+       feedback can pull the charge out. The function bench prints the worst
+       output common-mode error at the sampling edges.
+     - Project row ``output_common_mode`` (``function.cm_error_mv``, at most 30 mV)
+       in ``signoff/pitra.toml``.
+   * - 4
+     - Settling and model agreement are judged on the schematic, so layout
+       parasitics on the stage-2 and stage-3 gates can push the real stage past
+       10 ns unseen.
+     - Serious
+     - Not built yet: after layout, settle and model run with the extracted
+       ringamp, dzbias and cmfb in the full stage.
+     - ``signoff/pending`` keeps the extracted settle and model runs open.

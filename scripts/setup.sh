@@ -1,0 +1,21 @@
+#!/bin/sh
+# Install what the Pitra tests need
+
+set -eu
+
+# Install the Python test packages from the distribution
+if ! /usr/bin/python3 -c "import pytest" 2>/dev/null; then
+    echo "setup: installing python3-pytest"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq python3-pytest >/dev/null
+fi
+
+# Check the tools that the machine provides
+for tool in ngspice iverilog vvp signoff make; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "setup: $tool is missing" >&2
+        exit 1
+    fi
+done
+echo "setup: tools present"

@@ -1,0 +1,82 @@
+# Pitra
+
+Pitra is the residue amplifier between the two stages of a 40 MS/s pipelined-SAR ADC for an industrial motor-control chip. It amplifies the residue by exactly 8 and settles to 1 mV in 10 ns. It is a pseudo-differential switched-capacitor stage around two self-biased ring amplifiers, in IHP SG13G2 with sg13_lv MOS, rsil resistors and cap_cmim capacitors. It runs from 1.08 V to 1.32 V over a junction range of -40 C to 125 C, and it wakes up from power-down in a defined number of clock cycles.
+
+This is the first cut: every block is transistors, and the whole stage amplifies a full-scale sequence at the typical corner. Corners, mismatch and layout are still open; the table below shows where each row stands.
+
+## Block diagram
+
+```
+            CLK   PD  RST_N                       READY
+             |     |    |                           ^
+             |   +-v----v---------------------------+--+
+             |   | wake-up sequencer (RTL, d_cosim)    |
+             |   +----+---------------+----------------+
+             |        | PWR_EN        | AZ_HOLD
+             v        v               v
+        +----------------------------------+      +--------------------------+
+        | clkgen: P1, P1E, AZ, P2, EN, HOLD |      | bias: power switch VDDA  |
+        +----------------------------------+      | to VDDR, VCMB, clamps    |
+                        | phases                   +--------------------------+
+   VINP --+  sampler  +-v----------------+                  | VDDR
+          |  (P1 in,  | capnet (8 Cs, Cf,|  +---------+     v
+   VINN --+  P2 short)| Cbp, reset)  SUM +--> ringamp +--+---------> VOUTP
+                      +-------------+----+  +----^----+  |
+                                    | (one half shown)   | TRIM
+                      dzbias -------+ DZBP, DZBN    cmfb <+----> VOUTN
+```
+
+Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. In phase 1 (CLK low) the input is sampled on 8 unit capacitors against the stage-1 trip point, and the output is reset to VCM. In phase 2 (CLK high) the two bottom-plate nodes are shorted, stage 3 is released, and the differential charge moves to the feedback unit, so the output is eight times the input. The dead zone of each ring amplifier is the drop across an rsil resistor between the halves of stage 2.
+
+## Results
+
+Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated wire loads, junction areas on every MOS). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the corners that the row runs at. "missed" rows stand in `signoff/pending` with their figure and reason; "not built" rows have no bench yet.
+
+RESULTS_TABLE
+
+The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
+
+The project adds one row of its own, `output_common_mode`: the function bench's output common mode may lie at most 30 mV from VCM at every sampling edge. That keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized.
+
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. |
+| ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | Every bench |
+| Icarus Verilog with ngspice's `ivlng` | The sequencer in d_cosim and its reset test |
+| Python 3 with pytest | The measurement scripts and their tests |
+
+## Use
+
+Set up and run the stage at typical, printing each bench's figures:
+
+```
+make typical
+```
+
+Run the tests, the same command that CI runs (it builds the sequencer, tests the measurement scripts, runs `signoff run` on every configuration, prints `signoff/pending` and the CPU time of each bench):
+
+```
+make test
+```
+
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make cpu` measures the CPU time per simulated clock cycle.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One subcircuit a file: ringamp, dzbias, capnet, sampler, cmfb, bias, clkgen; the top levels pitra_core and pitra |
+| `rtl/` | The wake-up sequencer |
+| `benches/` | One deck a row, the bench fixture, and the measurement scripts `measure.py` and `noise.py` |
+| `review/` | The operating-point table and switch sweep, with their results |
+| `signoff/` | The configuration, the copied lock, and `pending` |
+| `tests/` | Tests of the measurement scripts, block benches, and test inputs in `tests/cases` |
+| `doc/` | The design review table and the design notes |
+
+## CPU time
+
+CPU_TIME
