@@ -13,9 +13,10 @@ RCM vcms vcm 50
 VCKS cks 0 pulse({vdd} 0 12.5n 100p 100p 12.4n 25n)
 XCKD cks clk vdda vssa tb_clkdrv
 
-* logic levels of an awake stage
+* an awake stage; the auto-zero hold of the sequencer ends at the first CLK fall
+* The hold also ties TRIM to VCMB, which gives the operating point a DC path there.
 VPWR pwr_en 0 {vdd}
-VAZH az_hold 0 0
+VAZH az_hold 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 
 * inputs: full scale, alternating sign every cycle from cycle 1
 .param fs=0.0625 cmi={vdd/2} a={0.95*fs/2}

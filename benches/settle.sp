@@ -18,9 +18,10 @@ VCKS cks 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0 25n 0 25.1n {vdd} 37.5n {vdd} 37.6n 0
 + 245n {vdd} 245.1n 0 285n 0 285.1n {vdd})
 XCKD cks clk vdda vssa tb_clkdrv
 
-* logic levels of an awake stage
+* an awake stage; the auto-zero hold of the sequencer ends at the first CLK fall
+* The hold also ties TRIM to VCMB, which gives the operating point a DC path there.
 VPWR pwr_en 0 {vdd}
-VAZH az_hold 0 0
+VAZH az_hold 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 
 * inputs, changed 1 ns into each phase 1: -FS, +FS, -FS, -FS/4, +FS/4, -FS/4
 .param fs=0.0625 cmi={vdd/2} a={fs/2} q={fs/8}

@@ -16,9 +16,10 @@ VCKS cks 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0 25n 0 25.1n {vdd} 37.5n {vdd} 37.6n 0
 + 195n {vdd} 195.1n 0 235n 0 235.1n {vdd})
 XCKD cks clk vdda vssa tb_clkdrv
 
-* logic levels of an awake stage
+* an awake stage; the auto-zero hold of the sequencer ends at the first CLK fall
+* The hold also ties TRIM to VCMB, which gives the operating point a DC path there.
 VPWR pwr_en 0 {vdd}
-VAZH az_hold 0 0
+VAZH az_hold 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 
 * inputs: zero, a 1 mV output, full scale, then zero with the common mode 100 mV up
 .param fs=0.0625 cmi={vdd/2} u={0.125m/2} a={0.95*fs/2} dc=0.1
