@@ -8,8 +8,9 @@ out=build/cpu/$corner
 cycles=16
 
 # Run the function bench, 16 cycles of the whole stage
+# A missed row is no concern here; a run without a time fails below.
 echo "cpu_per_cycle: function bench at $corner"
-signoff sim signoff/pitra.toml function --corner "$corner" --out "$out" >/dev/null
+signoff sim signoff/pitra.toml function --corner "$corner" --out "$out" >/dev/null || true
 
 # Read ngspice's own analysis time
 log=$(find "$out" -name run.log | head -n 1)
