@@ -14,7 +14,10 @@ Wide single-finger devices simulate wrong
    40 uA at the same bias (tt, 27 C, plain ngspice on the kit's sg13_lv_pmos).
    Single fingers above about 14 um leave the model's valid range. Every device
    in the project keeps fingers at 10 um or less, with ``ng`` or ``m`` and the
-   kit's junction formulas for the finger count.
+   kit's junction formulas for the finger count. Three clock-driver pMOS (14,
+   20 and 36 um) were found as single fingers after the first whole-stage runs
+   and were split; the clock generator bench then gave 0.98 ns from CLK to
+   phase 2 and 0.94 uA in power-down at ff_hot.
 
 A stage-2 current set by series current sources rings
    The first stage 2 had the dead-zone bias mirrors in series with its
@@ -70,7 +73,25 @@ Slow final settling
    corrects the last millivolts. A smaller resistor settles faster but rings.
    Attempts so far: (1) R = 12.4 kohm, stage 1 at L = 0.5 um, prototype 11 to
    12 ns single-ended, but 26 mV errors in the whole stage; (2) the current
-   design, 16.9 ns. The settle rows stay in ``signoff/pending``.
+   design, 16.9 ns; (3) the same after the clock drivers were split, 21.4 ns.
+   The settle rows stay in ``signoff/pending``.
+
+The ring amplifier limit-cycles at ss_cold and errs at the hot corners
+   The sign-off run at every corner shows a 319 mV common-mode limit cycle at
+   ss_cold and gain errors of -21 to -38 % at ss_hot, ss_cold and ff_hot, where
+   the outputs are still moving when they are sampled. The operating-point table
+   (``make review``) gives the cause at ss_cold: stages 1 and 2 carry a third of
+   their typical current, so their delay grows faster than stage 3's slew falls,
+   and the dead-zone drop is only 0.23 V. At ff_hot the drop is 1.0 V and the
+   loop stops far from its target. The common mode, whose feedback factor is
+   about twice the differential one, goes first. This is the corner work that
+   follows the first cut.
+
+The operating point fails with floating TRIM
+   Short benches that started awake, with AZ_HOLD low, left TRIM on capacitors
+   alone at time zero, and some ss_cold runs stopped with "timestep too small"
+   in the operating point. The benches now hold AZ_HOLD high until the first CLK
+   fall, as the sequencer does, so HOLD ties TRIM to VCMB.
 
 Benches and scripts
 -------------------

@@ -32,7 +32,26 @@ Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. 
 
 Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated wire loads, junction areas on every MOS). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the corners that the row runs at. "missed" rows stand in `signoff/pending` with their figure and reason; "not built" rows have no bench yet.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Full-scale settling to 1 mV | at most 10 ns | 21.4 ns | 39.5 ns, ff_hot (never within the 40 ns phase) | schematic | missed |
+| Quarter-scale settling to 1 mV | at most 10 ns | 18.0 ns | 39.5 ns, ff_hot | schematic | missed |
+| Settling for 60 MS/s (stretch) | at most 6.5 ns | 21.4 ns | tt only | schematic | missed |
+| Gain error, untrimmed | within 1 % | 0.41 % | -38.2 %, ss_cold | schematic | missed |
+| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | 1.14 % | -42.6 %, ss_cold | schematic | missed |
+| Input-referred noise at 125 C (estimate) | at most 200 uV | 91.7 uV | 101.2 uV, ff_hot | schematic | met |
+| Power at 40 MS/s | at most 1 mW | 0.544 mW | tt only | schematic | met |
+| Power-down current | at most 5 uA | ff_hot only | 2.92 uA, ff_hot | schematic | met |
+| Wake-up to READY and settled output | at most 20 cycles | 41 (READY at 12, settled at 15) | 41; no value at ss_cold | schematic | missed |
+| Model agreement | at most 2 mV | | | model | not built |
+| Two-stage converter SNDR (stretch) | at least 60 dB | | | model | not built |
+| Function, 12 samples, typical | at most 6 mV | 3.25 mV | tt only | schematic | met |
+| Function, 12 samples, every corner | at most 6 mV | 3.25 mV | 182.9 mV, ss_cold | schematic | missed |
+| Stability, ripple at the end of 40 ns | at most 1 mV | 9.1 mV | 319 mV, ss_cold | schematic | missed |
+| Start-up from a supply ramp | at most 20 cycles | 41 (READY at 12, settled at 15) | 41 | schematic | missed |
+| Output common mode (project row) | at most 30 mV | 10.9 mV | 128 mV, ss_cold | schematic | missed |
+| Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
+| Flow slack, derate and routing | no negative slack, 5 %, 0 violations | | | gates | not built |
 
 The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
 
@@ -79,4 +98,20 @@ make test
 
 ## CPU time
 
-CPU_TIME
+At ss_cold the whole stage costs 6.2 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 99 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there. `make cpu` repeats the measurement.
+
+The whole sign-off run took about 5,600 CPU seconds, about 15 minutes on 8 cores:
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| function | 5 | 436 |
+| gain (with 100 mismatch samples) | 105 | 2,684 |
+| noise | 3 | 8 |
+| pdcurrent | 1 | 57 |
+| power | 1 | 73 |
+| settle | 5 | 524 |
+| stability | 5 | 319 |
+| startup | 5 | 652 |
+| wakeup | 5 | 881 |
+
+CI prints this table for every run (`scripts/bench_times.py`).
