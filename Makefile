@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all setup sequencer test unit signoff typical review cpu clean
+.PHONY: all setup sequencer test unit signoff typical review cpu plots clean
 
 all: sequencer
 
@@ -48,6 +48,11 @@ review: sequencer
 # CPU seconds per simulated clock cycle of the whole stage at ss_cold
 cpu: sequencer
 	sh scripts/cpu_per_cycle.sh ss_cold
+
+# The README's settling plot, from the last sign-off run (needs python3-matplotlib)
+plots:
+	$(PYTHON) scripts/plot_settle.py build/signoff/pitra/spec/settle/tt/settle_wave.txt doc/settle_tt.png \
+	    "Full-scale settling, tt, schematic (settle bench)"
 
 clean:
 	rm -rf build

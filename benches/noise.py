@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 BOLTZMANN = 1.380649e-23
@@ -15,10 +16,12 @@ KELVIN = 273.15
 # the double sampling cancels and keeps the white noise above it.
 AUTOZERO_DELAY = 12.5e-9
 
-# Only the dead-zone resistor of each half is checked by name.
-DEAD_ZONE_PREFIXES = (
-    "onoise_total_n.xdut.xrap.xrdz.nr1_",
-    "onoise_total_n.xdut.xran.xrdz.nr1_",
+# Only the dead-zone resistor of each half is checked by name. It is drawn in
+# segments (XRDZ1 to XRDZ3); the pattern takes each segment's named parts and
+# leaves out the device totals, which ngspice 45 gets wrong for OSDI devices.
+DEAD_ZONE_PATTERNS = (
+    r"onoise_total_n\.xdut\.xrap\.xrdz\d*\.nr1_",
+    r"onoise_total_n\.xdut\.xran\.xrdz\d*\.nr1_",
 )
 
 
@@ -125,15 +128,15 @@ def read_parts(path):
     return parts
 
 
-def device_noise(parts, prefix):
-    """Root sum of squares of one device's named contributions.
+def device_noise(parts, pattern):
+    """Root sum of squares of the named contributions whose names match.
 
     The device's own total in the summary is not used, because ngspice 45
     puts a wrong value there for OSDI devices; its named parts are right.
     """
-    found = [value for name, value in parts.items() if name.startswith(prefix)]
+    found = [value for name, value in parts.items() if re.match(pattern, name)]
     if not found:
-        raise NoiseError(f"no noise contribution named {prefix}*")
+        raise NoiseError(f"no noise contribution matches {pattern}")
     return math.sqrt(sum(value * value for value in found))
 
 
@@ -168,7 +171,7 @@ def figures(folder, temperature_c):
     dead_zone = []
     for name in ("noise_p1_parts.txt", "noise_p2_parts.txt"):
         parts = read_parts(os.path.join(folder, name))
-        dead_zone.append(root_sum_square(device_noise(parts, p) for p in DEAD_ZONE_PREFIXES))
+        dead_zone.append(root_sum_square(device_noise(parts, p) for p in DEAD_ZONE_PATTERNS))
 
     return {
         "gain": gain,

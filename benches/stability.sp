@@ -47,11 +47,12 @@ let vdiff = v(voutp) - v(voutn)
 let vcmo = (v(voutp) + v(voutn))/2
 
 * peak-to-peak over the last 5 ns of each held amplify phase
+* The windows end 0.5 ns before CLK falls, ahead of the next-stage switch opening.
 let tend = vector(4)
-let tend[0] = 77.4n
-let tend[1] = 129.9n
-let tend[2] = 182.4n
-let tend[3] = 234.9n
+let tend[0] = 77n
+let tend[1] = 129.5n
+let tend[2] = 182n
+let tend[3] = 234.5n
 let worst = 0
 let k = 0
 while k < 4

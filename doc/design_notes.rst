@@ -56,25 +56,45 @@ Too small a dead zone leaves stage 3 conducting
    A 5 kohm resistor gave 0.1 V of drop at tt against the 0.34 V that stage 3
    needs to turn off (1.2 V less the two minimum-length thresholds), so both
    stage-3 devices conducted about 150 uA at rest and the loop oscillated. The
-   resistor is now 8.3 kohm (rsil, 0.5 um by 600 um).
+   resistor went to 8.3 kohm, and later to 5.6 kohm with a wider stage 2 (see
+   the settling note below).
 
 Output common mode 45 mV above VCM
    The first whole-stage function run (tt) left the output common mode 41 to
    49 mV above VCM. Switch charge shifts both summing nodes, and a trim device
    of 0.5/1 um could not pull that out through the common-mode feedback. The
-   trim device is now 3/0.3 um, as strong as the stage-1 nMOS, and the function
-   run at tt gives 8 mV.
+   trim device was made as strong as the stage-1 nMOS (now 6/0.3 um), and the
+   function run at tt gave 8 mV, 4 mV with the present sizes.
 
 Slow final settling
-   The whole-stage settle bench at tt (schematic) gives 16.9 ns for full scale
-   and 18.9 ns for quarter scale, against 10 ns. The output slews in about
-   4 ns, overshoots by about 25 mV per side, and then creeps back, because
-   stage 3 sits deep in its 0.6 V dead zone and only sub-threshold current
-   corrects the last millivolts. A smaller resistor settles faster but rings.
-   Attempts so far: (1) R = 12.4 kohm, stage 1 at L = 0.5 um, prototype 11 to
-   12 ns single-ended, but 26 mV errors in the whole stage; (2) the current
-   design, 16.9 ns; (3) the same after the clock drivers were split, 21.4 ns.
-   The settle rows stay in ``signoff/pending``.
+   The whole-stage settle bench at tt (schematic) first gave 16.9 ns for full
+   scale and 18.9 ns for quarter scale, against 10 ns. The output slewed in
+   about 4 ns, overshot by about 25 mV per side, and then crept back, because
+   stage 3 sat deep in its 0.6 V dead zone and only sub-threshold current
+   corrected the last millivolts. A smaller resistor settled faster but rang.
+   Attempts: (1) R = 12.4 kohm, stage 1 at L = 0.5 um, prototype 11 to 12 ns
+   single-ended, but 26 mV errors in the whole stage; (2) R = 8.3 kohm, stages
+   1 and 2 at L = 0.3 um, 16.9 ns; (3) the same after the clock drivers were
+   split, 21.4 ns; (4) the present design, 9.4 ns full scale and 8.9 ns quarter
+   scale at tt (settle bench through ``signoff sim``). The fix splits the
+   dead-zone resistor into three segments and drives a small stage-3 pair
+   (XM4P, XM4N) from the inner taps, enabled in phase 2 only. The large pair
+   slews and stops about 120 mV short, and the small pair, with a smaller dead
+   zone and a loop crossover near 60 MHz, removes the rest. A 20 % wider small
+   pair leaves a 1 to 3 mV bump above final and takes 12 ns; 10 % narrower
+   takes 11 ns. On the way, a small pair added to the old sizes doubled the
+   overshoot (55 to 61 mV), because the stage-1 and stage-2 poles sat at 105
+   and 130 MHz; stage 1 was doubled, with a diode load six times wider (gain
+   about 6, pole near 260 MHz), and stage 2 made 1.5 times wider with a
+   resistor of 5.6 kohm instead of 8.3, whose own 57 fF had set the stage-2
+   pole.
+
+The auto-zero did not finish in phase 1
+   With stage-1 gain lowered to about 6, the 0.3/0.6 um auto-zero switch left
+   the summing node 11 to 19 mV from N1 at the end of phase 1, and the memory of
+   the last sample gave 25 to 44 mV of function error (tt, whole stage). The
+   switch is now 1.2/2.4 um at L = 0.5 um. Its charge is the same every cycle,
+   so only the output common mode sees it.
 
 The ring amplifier limit-cycles at ss_cold and errs at the hot corners
    The sign-off run at every corner shows a 319 mV common-mode limit cycle at
@@ -106,6 +126,20 @@ The settling window caught the next-stage switch
    The mean over the last 2 ns of a held amplify phase included the instant the
    next-stage switch opens, 0.1 ns before CLK falls, and the settle time came
    out as the whole 40 ns. The window now ends 0.5 ns before CLK falls.
+
+The ripple window caught the next-stage switch too
+   The stability bench first measured 8 to 11 mV of common-mode ripple at tt,
+   all of it a step when the next-stage switch opened inside the last 5 ns
+   window. Its windows now also end 0.5 ns before CLK falls; the same run then
+   reads under 1 uV.
+
+READY rose before the common mode had settled
+   With READY one cycle after the auto-zero hold (2 + 8 + 1 cycles), the
+   wake-up and start-up benches at tt saw READY at cycle 12 and the outputs
+   holding still only from cycle 13 or 14: TRIM leaves VCMB when the hold ends,
+   and the common-mode feedback needs a few refresh cycles. The sequencer now
+   waits SETTLE_CYCLES (default 4) amplify phases after the hold, 2 + 8 + 4
+   cycles against the limit of 20.
 
 Junction leakage drags a floating node at 125 C
    In the noise deck a 1 pS path to ground let the 0.1 to 0.3 nA junction

@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module pitra_sequencer #(
-    parameter int HOLD_CYCLES = 8
+    parameter int HOLD_CYCLES = 8,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic CLK,
     input  logic PD,
@@ -14,10 +15,11 @@ module pitra_sequencer #(
 );
 
     localparam int COUNT_BITS = $clog2(HOLD_CYCLES + 1);
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
 
     // Keep the wake-up within 20 cycles
-    if (HOLD_CYCLES < 1 || HOLD_CYCLES > 17) begin : hold_range
-        $error("HOLD_CYCLES must lie from 1 to 17");
+    if (HOLD_CYCLES < 1 || SETTLE_CYCLES < 1 || HOLD_CYCLES + SETTLE_CYCLES > 18) begin : hold_range
+        $error("HOLD_CYCLES and SETTLE_CYCLES must be at least 1 and add up to at most 18");
     end
 
     logic                  clear;
@@ -28,6 +30,8 @@ module pitra_sequencer #(
     logic                  gated_clock;
     logic [COUNT_BITS-1:0] hold_count;
     logic                  hold_done;
+    logic [SETTLE_BITS-1:0] settle_count;
+    logic                  settle_done;
 
     // Combine the asynchronous clears
     assign clear = PD | ~RST_N;
@@ -83,11 +87,23 @@ module pitra_sequencer #(
             AZ_HOLD <= 1'b0;
     end
 
+    // Count the cycles after the hold
+    // The common-mode feedback needs a few refresh cycles once TRIM is let go
+    // of VCMB, so READY waits SETTLE_CYCLES amplify phases after AZ_HOLD falls.
+    assign settle_done = (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1));
+
+    always_ff @(posedge gated_clock or posedge clear) begin
+        if (clear)
+            settle_count <= '0;
+        else if (!AZ_HOLD && !settle_done)
+            settle_count <= settle_count + 1'b1;
+    end
+
     // Flag the first valid amplify phase
     always_ff @(posedge gated_clock or posedge clear) begin
         if (clear)
             READY <= 1'b0;
-        else if (!AZ_HOLD)
+        else if (!AZ_HOLD && settle_done)
             READY <= 1'b1;
     end
 

@@ -137,11 +137,28 @@ def test_dead_zone_parts_in_both_orders(tmp_path):
         with open(path, "w") as handle:
             handle.write("\n".join(order) + "\n")
         parts = noise.read_parts(path)
-        positive = noise.device_noise(parts, noise.DEAD_ZONE_PREFIXES[0])
-        both = noise.root_sum_square(noise.device_noise(parts, p) for p in noise.DEAD_ZONE_PREFIXES)
+        positive = noise.device_noise(parts, noise.DEAD_ZONE_PATTERNS[0])
+        both = noise.root_sum_square(noise.device_noise(parts, p) for p in noise.DEAD_ZONE_PATTERNS)
         print(f"dead zone: positive {positive:.3e}, both {both:.3e}")
         assert abs(positive - 5e-6) < 1e-12
         assert abs(both - 13e-6) < 1e-12
+
+
+def test_dead_zone_segments_add(tmp_path):
+    lines = [
+        "onoise_total_n.xdut.xrap.xrdz1.nr1 = 9.9e+00",
+        "onoise_total_n.xdut.xrap.xrdz1.nr1_body thermal noise = 3.0e-06",
+        "onoise_total_n.xdut.xrap.xrdz2.nr1_body thermal noise = 4.0e-06",
+        "onoise_total_n.xdut.xrap.xrdz3.nr1_body thermal noise = 12.0e-06",
+        "onoise_total_n.xdut.xrap.xm2n.nsg13_lv_nmos_idid = 5.0e-03",
+    ]
+    path = os.path.join(str(tmp_path), "parts.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    parts = noise.read_parts(path)
+    segments = noise.device_noise(parts, noise.DEAD_ZONE_PATTERNS[0])
+    print(f"dead zone in three segments: {segments:.3e}")
+    assert abs(segments - 13e-6) < 1e-12
 
 
 def test_missing_dead_zone_part_fails(tmp_path):
@@ -151,7 +168,7 @@ def test_missing_dead_zone_part_fails(tmp_path):
     parts = noise.read_parts(path)
     print("dead zone absent from the summary")
     try:
-        noise.device_noise(parts, noise.DEAD_ZONE_PREFIXES[0])
+        noise.device_noise(parts, noise.DEAD_ZONE_PATTERNS[0])
     except noise.NoiseError as error:
         print(f"raised: {error}")
         return

@@ -129,9 +129,9 @@ let reset_ready_edges = floor((reset_ready - reset_clk) / period) + 1
 
 * Compare with the expected sequence
 let failures = 0
-let failures = failures + (pwr_en_edges ne 2) + (az_hold_edges ne 10) + (ready_edges ne 11)
-let failures = failures + (amp_ready_edges ne 11)
-let failures = failures + (reset_pwr_en_edges ne 2) + (reset_az_hold_edges ne 10) + (reset_ready_edges ne 11)
+let failures = failures + (pwr_en_edges ne 2) + (az_hold_edges ne 10) + (ready_edges ne 14)
+let failures = failures + (amp_ready_edges ne 14)
+let failures = failures + (reset_pwr_en_edges ne 2) + (reset_az_hold_edges ne 10) + (reset_ready_edges ne 14)
 let failures = failures + (ramp_pwr_en_mv gt 50) + (ramp_ready_mv gt 50) + (ramp_az_hold_drop_mv gt 50)
 let failures = failures + (pd_pwr_en_mv gt 50) + (pd_ready_mv gt 50) + (pd_az_hold_drop_mv gt 50)
 let failures = failures + (rst_pwr_en_mv gt 50) + (rst_ready_mv gt 50) + (rst_az_hold_drop_mv gt 50)

@@ -126,7 +126,7 @@ module sequencer_tb;
         // Release power-down between clock edges
         in_power_down = 1'b0;
         @(negedge CLK) #2 PD = 1'b0;
-        run_wake_up("release after reset", 2, 10, 11, 6);
+        run_wake_up("release after reset", 2, 10, 14, 9);
 
         // Request power-down asynchronously, away from any clock edge
         @(posedge CLK) #4 PD = 1'b1;
@@ -140,7 +140,7 @@ module sequencer_tb;
         // Release power-down in the amplify phase
         in_power_down = 1'b0;
         @(posedge CLK) #5 PD = 1'b0;
-        run_wake_up("release in amplify phase", 2, 10, 11, 6);
+        run_wake_up("release in amplify phase", 2, 10, 14, 9);
 
         // Pull reset mid-sequence, then release it with PD already low
         @(negedge CLK) #2 PD = 1'b1;
@@ -150,7 +150,7 @@ module sequencer_tb;
         #0.01 check_forced("0.01 ns after RST_N fell");
         repeat (2) @(posedge CLK);
         @(negedge CLK) #3 RST_N = 1'b1;
-        run_wake_up("reset released with PD low", 2, 10, 11, 6);
+        run_wake_up("reset released with PD low", 2, 10, 14, 9);
 
         // Reset from unknown inputs, released with PD low from the start
         RST_N = 1'bx;
@@ -160,7 +160,7 @@ module sequencer_tb;
         PD = 1'b0;
         #1 check_forced("in reset after unknown inputs");
         @(negedge CLK) #4 RST_N = 1'b1;
-        run_wake_up("reset after unknown inputs", 2, 10, 11, 6);
+        run_wake_up("reset after unknown inputs", 2, 10, 14, 9);
 
         $display("reset_unknown = %0d", reset_unknown);
         $display("failures = %0d", failures);

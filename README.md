@@ -26,7 +26,7 @@ This is the first cut: every block is transistors, and the whole stage amplifies
                       dzbias -------+ DZBP, DZBN    cmfb <+----> VOUTN
 ```
 
-Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. In phase 1 (CLK low) the input is sampled on 8 unit capacitors against the stage-1 trip point, and the output is reset to VCM. In phase 2 (CLK high) the two bottom-plate nodes are shorted, stage 3 is released, and the differential charge moves to the feedback unit, so the output is eight times the input. The dead zone of each ring amplifier is the drop across an rsil resistor between the halves of stage 2.
+Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. In phase 1 (CLK low) the input is sampled on 8 unit capacitors against the stage-1 trip point, and the output is reset to VCM. In phase 2 (CLK high) the two bottom-plate nodes are shorted, stage 3 is released, and the differential charge moves to the feedback unit, so the output is eight times the input. The dead zone of each ring amplifier is the drop across an rsil resistor between the halves of stage 2. The large stage-3 pair, driven from the resistor ends, slews and stops about 120 mV short of the target; a small pair driven from taps inside the resistor, with a smaller dead zone, finishes the last part linearly.
 
 ## Results
 
