@@ -96,16 +96,18 @@ The auto-zero did not finish in phase 1
    switch is now 1.2/2.4 um at L = 0.5 um. Its charge is the same every cycle,
    so only the output common mode sees it.
 
-The ring amplifier limit-cycles at ss_cold and errs at the hot corners
-   The sign-off run at every corner shows a 319 mV common-mode limit cycle at
-   ss_cold and gain errors of -21 to -38 % at ss_hot, ss_cold and ff_hot, where
-   the outputs are still moving when they are sampled. The operating-point table
-   (``make review``) gives the cause at ss_cold: stages 1 and 2 carry a third of
-   their typical current, so their delay grows faster than stage 3's slew falls,
-   and the dead-zone drop is only 0.23 V. At ff_hot the drop is 1.0 V and the
-   loop stops far from its target. The common mode, whose feedback factor is
-   about twice the differential one, goes first. This is the corner work that
-   follows the first cut.
+The ring amplifier limit-cycles at ss_cold and creeps at ff_hot
+   The sign-off run at every corner (schematic) shows a 300 mV common-mode
+   limit cycle at ss_cold and a gain error of -32 % at ff_hot, where the outputs
+   are still moving when they are sampled. The operating-point table
+   (``make review``) gives the causes. At ss_cold stages 1 and 2 carry a third
+   of their typical current, so their delay grows faster than stage 3's slew
+   falls, and the dead-zone drop is only 0.19 V; the common mode, whose
+   feedback factor is about twice the differential one, goes first. At ff_hot
+   the drop is 0.91 V of 1.32 V, both stage-2 devices are near triode, and the
+   loop gain left is too small to finish. This is the corner work that follows
+   the first cut; the replica in the dead-zone bias adds only 0.3 to 8 uA and
+   does not yet hold the drop.
 
 The operating point fails with floating TRIM
    Short benches that started awake, with AZ_HOLD low, left TRIM on capacitors

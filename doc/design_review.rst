@@ -54,7 +54,8 @@ First review
      - Serious
      - A dead-zone bias block adds a replica-controlled current to stage 2. In this
        first cut its share is small and stage 2 is still mostly self-biased; the
-       corner spread is recorded, not yet closed.
+       corner spread is recorded, not yet closed (drop 0.19 V at ss_cold against
+       0.91 V at ff_hot in the operating-point table).
      - ``make review`` operating-point table (stage-3 idle current and dead-zone
        drop at five corners); the stability and gain rows at every corner.
    * - R5
@@ -84,7 +85,9 @@ First review
      - TRIM is refreshed only in phase 2, so it cannot settle while auto-zero is
        held after power-down.
      - Serious
-     - A switch ties TRIM to VCMB while HOLD is high.
+     - A switch ties TRIM to VCMB while HOLD is high, and READY waits four
+       amplify phases after the hold so that the common-mode feedback has
+       settled (2 + 8 + 4 cycles).
      - ``benches/wakeup.sp`` runs 40 cycles and judges the differential and
        common-mode outputs against cycle 40.
    * - R9

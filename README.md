@@ -34,24 +34,28 @@ Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated w
 
 | Row | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Full-scale settling to 1 mV | at most 10 ns | 21.4 ns | 39.5 ns, ff_hot (never within the 40 ns phase) | schematic | missed |
-| Quarter-scale settling to 1 mV | at most 10 ns | 18.0 ns | 39.5 ns, ff_hot | schematic | missed |
-| Settling for 60 MS/s (stretch) | at most 6.5 ns | 21.4 ns | tt only | schematic | missed |
-| Gain error, untrimmed | within 1 % | 0.41 % | -38.2 %, ss_cold | schematic | missed |
-| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | 1.14 % | -42.6 %, ss_cold | schematic | missed |
-| Input-referred noise at 125 C (estimate) | at most 200 uV | 91.7 uV | 101.2 uV, ff_hot | schematic | met |
-| Power at 40 MS/s | at most 1 mW | 0.544 mW | tt only | schematic | met |
-| Power-down current | at most 5 uA | ff_hot only | 2.92 uA, ff_hot | schematic | met |
-| Wake-up to READY and settled output | at most 20 cycles | 41 (READY at 12, settled at 15) | 41; no value at ss_cold | schematic | missed |
+| Full-scale settling to 1 mV | at most 10 ns | 9.40 ns | 39.5 ns, ff_hot (no settling within the 40 ns phase) | schematic | missed |
+| Quarter-scale settling to 1 mV | at most 10 ns | 8.93 ns | 39.5 ns, ss_cold | schematic | missed |
+| Settling for 60 MS/s (stretch) | at most 6.5 ns | 9.40 ns | tt only | schematic | missed |
+| Gain error, untrimmed | within 1 % | -0.39 % | -32.3 %, ff_hot | schematic | missed |
+| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | -0.79 to -0.11 % | -34.9 %, ff_hot | schematic | missed |
+| Input-referred noise at 125 C (estimate) | at most 200 uV | 108 uV | 115 uV, ff_hot | schematic | met |
+| Power at 40 MS/s | at most 1 mW | 0.926 mW | tt only | schematic | met |
+| Power-down current | at most 5 uA | ff_hot only | 2.93 uA, ff_hot | schematic | met |
+| Wake-up to READY and settled output | at most 20 cycles | 15 | 41, ss_hot and ff_hot; no value at ss_cold | schematic | missed |
 | Model agreement | at most 2 mV | | | model | not built |
 | Two-stage converter SNDR (stretch) | at least 60 dB | | | model | not built |
-| Function, 12 samples, typical | at most 6 mV | 3.25 mV | tt only | schematic | met |
-| Function, 12 samples, every corner | at most 6 mV | 3.25 mV | 182.9 mV, ss_cold | schematic | missed |
-| Stability, ripple at the end of 40 ns | at most 1 mV | 9.1 mV | 319 mV, ss_cold | schematic | missed |
-| Start-up from a supply ramp | at most 20 cycles | 41 (READY at 12, settled at 15) | 41 | schematic | missed |
-| Output common mode (project row) | at most 30 mV | 10.9 mV | 128 mV, ss_cold | schematic | missed |
+| Function, 12 samples, typical | at most 6 mV | 1.95 mV | tt only | schematic | met |
+| Function, 12 samples, every corner | at most 6 mV | 1.95 mV | 144 mV, ff_hot | schematic | missed |
+| Stability, ripple at the end of 40 ns | at most 1 mV | 0.001 mV | 300 mV, ss_cold | schematic | missed |
+| Start-up from a supply ramp | at most 20 cycles | 15 | 41, ss_hot, ss_cold and ff_hot | schematic | missed |
+| Output common mode (project row) | at most 30 mV | 4.1 mV | 66 mV, ss_cold | schematic | missed |
 | Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
 | Flow slack, derate and routing | no negative slack, 5 %, 0 violations | | | gates | not built |
+
+![Full-scale settling at tt](doc/settle_tt.png)
+
+The plot shows the error from the final value of the two held full-scale steps of the settle bench at tt (schematic, sign-off run); the dashed lines are the 1 mV band and the red line the 10 ns limit. `make plots` draws it again from the last sign-off run with `scripts/plot_settle.py`.
 
 The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
 
@@ -98,20 +102,20 @@ make test
 
 ## CPU time
 
-At ss_cold the whole stage costs 6.2 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 99 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there. `make cpu` repeats the measurement.
+At ss_cold the whole stage costs 4.5 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 72 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there. `make cpu` repeats the measurement.
 
-The whole sign-off run took about 5,600 CPU seconds, about 15 minutes on 8 cores:
+The whole sign-off run took about 5,200 CPU seconds, about 14 minutes on 8 cores:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| function | 5 | 436 |
-| gain (with 100 mismatch samples) | 105 | 2,684 |
-| noise | 3 | 8 |
-| pdcurrent | 1 | 57 |
-| power | 1 | 73 |
-| settle | 5 | 524 |
-| stability | 5 | 319 |
-| startup | 5 | 652 |
-| wakeup | 5 | 881 |
+| function | 5 | 333 |
+| gain (with 100 mismatch samples) | 105 | 2,799 |
+| noise | 3 | 5 |
+| pdcurrent | 1 | 37 |
+| power | 1 | 44 |
+| settle | 5 | 397 |
+| stability | 5 | 297 |
+| startup | 5 | 619 |
+| wakeup | 5 | 649 |
 
 CI prints this table for every run (`scripts/bench_times.py`).
