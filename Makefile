@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all setup sequencer test unit signoff typical review cpu plots clean
+.PHONY: all setup sequencer test unit signoff typical review cpu plots blocks clean
 
 all: sequencer
 
@@ -48,6 +48,10 @@ review: sequencer
 # CPU seconds per simulated clock cycle of the whole stage at ss_cold
 cpu: sequencer
 	sh scripts/cpu_per_cycle.sh ss_cold
+
+# Block benches at tt, outside sign-off
+blocks:
+	sh scripts/run_blocks.sh
 
 # The README's settling plot, from the last sign-off run (needs python3-matplotlib)
 plots:

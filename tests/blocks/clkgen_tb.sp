@@ -1,13 +1,13 @@
 * Pitra clkgen block testbench
 
 * Select the corner (swap these five lines for the others)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 
-.include /work/main/circuits/clkgen.spice
+.include ../../circuits/clkgen.spice
 * Skip the plain Newton start of the operating point. At ss_cold it fails and
 * then takes the transient down with it, while gmin stepping alone converges.
 .options method=gear reltol=1e-4 noopiter

@@ -86,7 +86,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make cpu` measures the CPU time per simulated clock cycle.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
 
 ## Files
 
