@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work began. Both reviews read only the
-specification and the plan, and worked concrete failing cases by hand. The table
-keeps each case that held for the plan, its severity, what was done about it, and
-the test or run in this project that covers it. Where a run has not been built yet,
-the row says so and the item is listed in ``signoff/pending``.
+Two reviews of the plan, each working concrete failing cases by hand from the
+specification and the plan alone, found the cases below. The table keeps each
+case that held for the plan, its severity, what was done about it, and the test
+or run in this project that covers it. Where a run has not been built yet, the
+row says so and the item is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -136,7 +136,8 @@ Second review
      - Stage 2 is a self-biased inverter with its own current at every corner; the
        replica only adds current through a starved branch, and dzbias has a
        minimum current of its own.
-     - ``make review`` operating-point table at ss_cold; settle at ss_cold.
+     - Project row ``stage2_current_cold`` (``optable.i_stage2_ua``, at least
+       20 uA at ss_cold); settle at ss_cold.
    * - 2
      - A stage that wakes up in a wrong, still state passes wake-up and start-up
        benches that compare outputs only with their own final value.

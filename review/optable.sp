@@ -77,6 +77,12 @@ meas tran i_stage1_ua avg i_stage1 from=147.6n to=152.6n
 meas tran i_stage1n_ua avg i_stage1n from=147.6n to=152.6n
 meas tran i_stage2p_ua avg i_stage2p from=147.6n to=152.6n
 meas tran i_stage2n_ua avg i_stage2n from=147.6n to=152.6n
+* the smaller half of stage 2, for the project row on its current at ss_cold
+let i_stage2_ua = i_stage2p_ua
+if i_stage2n_ua < i_stage2_ua
+  let i_stage2_ua = i_stage2n_ua
+end
+echo "i_stage2_ua = $&i_stage2_ua"
 meas tran i_dzadd_p_ua avg i_dzadd_p from=147.6n to=152.6n
 meas tran i_dzadd_n_ua avg i_dzadd_n from=147.6n to=152.6n
 meas tran i_stage3p_ua avg i_stage3p from=147.6n to=152.6n

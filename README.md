@@ -50,6 +50,7 @@ Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated w
 | Stability, ripple at the end of 40 ns | at most 1 mV | 0.001 mV | 300 mV, ss_cold | schematic | missed |
 | Start-up from a supply ramp | at most 20 cycles | 15 | 41, ss_hot, ss_cold and ff_hot | schematic | missed |
 | Output common mode (project row) | at most 30 mV | 4.1 mV | 66 mV, ss_cold | schematic | missed |
+| Stage-2 current at ss_cold (project row) | at least 20 uA | ss_cold only | 32.6 uA, ss_cold | schematic | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
 | Flow slack, derate and routing | no negative slack, 5 %, 0 violations | | | gates | not built |
 
@@ -59,7 +60,7 @@ The plot shows the error from the final value of the two held full-scale steps o
 
 The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
 
-The project adds one row of its own, `output_common_mode`: the function bench's output common mode may lie at most 30 mV from VCM at every sampling edge. That keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized.
+The project adds two rows of its own. `output_common_mode`: the function bench's output common mode may lie at most 30 mV from VCM at every sampling edge, which keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized. `stage2_current_cold`: at ss_cold each half of stage 2 carries at least 20 uA, enough to slew the stage-3 gates (about 20 fF) by 0.3 V in 0.3 ns.
 
 ## Tools
 
