@@ -14,9 +14,9 @@ This is the first cut: every block is transistors, and the whole stage amplifies
              |   +----+---------------+----------------+
              |        | PWR_EN        | AZ_HOLD
              v        v               v
-        +----------------------------------+      +--------------------------+
-        | clkgen: P1, P1E, AZ, P2, EN, HOLD |      | bias: power switch VDDA  |
-        +----------------------------------+      | to VDDR, VCMB, clamps    |
+        +-----------------------------------+     +--------------------------+
+        | clkgen: P1, P1E, AZ, P2, EN, HOLD |     | bias: power switch VDDA  |
+        +-----------------------------------+     | to VDDR, VCMB, clamps    |
                         | phases                   +--------------------------+
    VINP --+  sampler  +-v----------------+                  | VDDR
           |  (P1 in,  | capnet (8 Cs, Cf,|  +---------+     v
