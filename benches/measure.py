@@ -104,16 +104,22 @@ def settling(time, wave, start, stop):
     return last_out - start, slew_end - start, initial, final
 
 
-def settle_figures(path):
-    """Figures of benches/settle.sp: held amplify phases, two full-scale then two quarter-scale steps."""
-    time, (difference, clock, phase2) = read_waves(path, 3)
-    level = max(clock) / 2
-    rising, falling = edges(time, clock, level)
+def held_phases(time, clock):
+    """CLK rising and falling edges of every amplify phase longer than HELD_PHASE."""
+    rising, falling = edges(time, clock, max(clock) / 2)
     held = []
     for start in rising:
         ends = [stop for stop in falling if stop > start]
         if ends and ends[0] - start > HELD_PHASE:
             held.append((start, ends[0]))
+    return held
+
+
+def settle_figures(path):
+    """Figures of benches/settle.sp: held amplify phases, two full-scale then two quarter-scale steps."""
+    time, (difference, clock, phase2) = read_waves(path, 3)
+    level = max(clock) / 2
+    held = held_phases(time, clock)
     if len(held) != 4:
         raise MeasureError(f"expected 4 held amplify phases, found {len(held)}")
     results = []

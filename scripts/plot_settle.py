@@ -15,10 +15,7 @@ import measure  # noqa: E402
 
 def main(wave_path, image_path, title):
     time, (difference, clock, _) = measure.read_waves(wave_path, 3)
-    rising, falling = measure.edges(time, clock, max(clock) / 2)
-    held = [(start, next(stop for stop in falling if stop > start)) for start in rising
-            if any(stop > start for stop in falling)]
-    held = [(start, stop) for start, stop in held if stop - start > measure.HELD_PHASE][:2]
+    held = measure.held_phases(time, clock)[:2]
     if len(held) != 2:
         print("plot_settle: the run has no two held full-scale steps", file=sys.stderr)
         return 1

@@ -123,21 +123,16 @@ def test_cycles_ready_before_settling_fails(tmp_path):
     assert figures["cycles"] == measure.MISSING_CYCLE
 
 
-def test_cycles_stuck_stage_fails(tmp_path):
-    print("cycles: a stage that holds still but does not amplify gives 41")
+@pytest.mark.parametrize("case, change, figure, value, tolerance", [
+    ("a stage that holds still but does not amplify", {"amplitude": 0.0}, "swing_error_mv", 400, 1),
+    ("outputs 50 mV above VCM", {"common": 0.05}, "cm_error_mv", 50, 0.5),
+])
+def test_cycles_wrong_state_fails(tmp_path, case, change, figure, value, tolerance):
+    print(f"cycles: {case} gives 41")
     path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 40, settle_cycle=3, ready_cycle=11, amplitude=0.0)
+    cycles_case(path, 100e-9, 40, settle_cycle=3, ready_cycle=11, **change)
     figures = measure.cycle_figures(str(path), 100e-9, 40, 0.4, 6e-3, 30e-3)
-    assert figures["swing_error_mv"] == pytest.approx(400, abs=1)
-    assert figures["cycles"] == measure.MISSING_CYCLE
-
-
-def test_cycles_common_mode_off_fails(tmp_path):
-    print("cycles: outputs 50 mV above VCM give 41")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 40, settle_cycle=3, ready_cycle=11, common=0.05)
-    figures = measure.cycle_figures(str(path), 100e-9, 40, 0.4, 6e-3, 30e-3)
-    assert figures["cm_error_mv"] == pytest.approx(50, abs=0.5)
+    assert figures[figure] == pytest.approx(value, abs=tolerance)
     assert figures["cycles"] == measure.MISSING_CYCLE
 
 
