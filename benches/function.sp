@@ -38,8 +38,10 @@ RINN vinns vinn 50
 XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
 
 * next-stage loads, sampling in phase 2 until just before CLK falls
-VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
-VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
+* The driver inverts the source and delays it by about 0.1 ns, so the switches
+* close 0.6 ns after CLK rises and start to open just after 24.8 ns in each cycle.
+VLDS lds 0 pulse({vdd} 0 13n 100p 100p 11.7n 25n)
+XLDD lds ld ldb vdda vssa tb_lddrv
 XLP voutp ld ldb vdda vssa tb_load
 XLN voutn ld ldb vdda vssa tb_load
 
@@ -47,7 +49,7 @@ XLN voutn ld ldb vdda vssa tb_load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(voutp) v(voutn) v(vcm) i(VDDA) i(VCMS) v(clk)
-tran 20p 400n
+tran 50p 400n
 let vdiff = v(voutp) - v(voutn)
 
 * offset from the zero-input sample of cycle 3

@@ -28,16 +28,20 @@ RINN vinns vinn 50
 XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
 
 * next-stage loads
-VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
-VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
-XLP voutp ld ldb vdda vssa tb_load
-XLN voutn ld ldb vdda vssa tb_load
+* Their clock driver runs from its own bench supply, so its power is not counted.
+VLDP ldp 0 {vdd}
+* The driver inverts the source and delays it by about 0.1 ns, so the switches
+* close 0.6 ns after CLK rises and start to open just after 24.8 ns in each cycle.
+VLDS lds 0 pulse({vdd} 0 13n 100p 100p 11.7n 25n)
+XLDD lds ld ldb ldp vssa tb_lddrv
+XLP voutp ld ldb ldp vssa tb_load
+XLN voutn ld ldb ldp vssa tb_load
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save i(VDDA) i(VCMS) v(vcms) v(vdda)
-tran 20p 300n
+tran 50p 300n
 let pvdda = -v(vdda)*i(VDDA)
 let pvcm = -v(vcms)*i(VCMS)
 

@@ -35,11 +35,13 @@ RINN vinns vinn 50
 XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
 
 * next-stage loads: closed 0.6 ns after CLK rises, opened 0.1 ns before it falls
-VLD ld 0 pwl(0 0 13.1n 0 13.2n {vdd} 24.8n {vdd} 24.9n 0 38.1n 0 38.2n {vdd} 49.8n {vdd} 49.9n 0
-+ 63.1n 0 63.2n {vdd} 102.3n {vdd} 102.4n 0 115.6n 0 115.7n {vdd} 154.8n {vdd} 154.9n 0
-+ 168.1n 0 168.2n {vdd} 179.8n {vdd} 179.9n 0 193.1n 0 193.2n {vdd} 232.3n {vdd} 232.4n 0
-+ 245.6n 0 245.7n {vdd} 285n {vdd})
-BLDB ldb 0 v={vdd} - v(ld)
+* The driver inverts the source and delays it by about 0.1 ns, so the closing
+* edges lead by that much.
+VLDS lds 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 24.8n 0 24.9n {vdd} 38n {vdd} 38.1n 0 49.8n 0 49.9n {vdd}
++ 63n {vdd} 63.1n 0 102.3n 0 102.4n {vdd} 115.5n {vdd} 115.6n 0 154.8n 0 154.9n {vdd}
++ 168n {vdd} 168.1n 0 179.8n 0 179.9n {vdd} 193n {vdd} 193.1n 0 232.3n 0 232.4n {vdd}
++ 245.5n {vdd} 245.6n 0 285n 0)
+XLDD lds ld ldb vdda vssa tb_lddrv
 XLP voutp ld ldb vdda vssa tb_load
 XLN voutn ld ldb vdda vssa tb_load
 
@@ -47,7 +49,7 @@ XLN voutn ld ldb vdda vssa tb_load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(voutp) v(voutn) v(clk) v(xdut.p2)
-tran 10p 286n
+tran 50p 286n
 
 * waveforms for benches/measure.py settle
 let vdiff = v(voutp) - v(voutn)

@@ -31,10 +31,12 @@ RINN vinns vinn 50
 XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
 
 * next-stage loads: closed 0.6 ns after CLK rises, opened 0.1 ns before it falls
-VLD ld 0 pwl(0 0 13.1n 0 13.2n {vdd} 24.8n {vdd} 24.9n 0 38.1n 0 38.2n {vdd} 77.3n {vdd} 77.4n 0
-+ 90.6n 0 90.7n {vdd} 129.8n {vdd} 129.9n 0 143.1n 0 143.2n {vdd} 182.3n {vdd} 182.4n 0
-+ 195.6n 0 195.7n {vdd} 235n {vdd})
-BLDB ldb 0 v={vdd} - v(ld)
+* The driver inverts the source and delays it by about 0.1 ns, so the closing
+* edges lead by that much.
+VLDS lds 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 24.8n 0 24.9n {vdd} 38n {vdd} 38.1n 0 77.3n 0 77.4n {vdd}
++ 90.5n {vdd} 90.6n 0 129.8n 0 129.9n {vdd} 143n {vdd} 143.1n 0 182.3n 0 182.4n {vdd}
++ 195.5n {vdd} 195.6n 0 235n 0)
+XLDD lds ld ldb vdda vssa tb_lddrv
 XLP voutp ld ldb vdda vssa tb_load
 XLN voutn ld ldb vdda vssa tb_load
 
@@ -42,7 +44,7 @@ XLN voutn ld ldb vdda vssa tb_load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(voutp) v(voutn)
-tran 10p 236n
+tran 50p 236n
 let vdiff = v(voutp) - v(voutn)
 let vcmo = (v(voutp) + v(voutn))/2
 

@@ -33,8 +33,10 @@ XDUT vinp vinn voutp voutn vcm clk pd rst_n ready vdda vssa vddd 0 pitra
 XCR ready 0 cap_cmim w=5u l=5u
 
 * next-stage loads
-VLD ld 0 pulse(0 {vdd} 13.1n 100p 100p 11.6n 25n)
-VLDB ldb 0 pulse({vdd} 0 13.1n 100p 100p 11.6n 25n)
+* The driver inverts the source and delays it by about 0.1 ns, so the switches
+* close 0.6 ns after CLK rises and start to open just after 24.8 ns in each cycle.
+VLDS lds 0 pulse({vdd} 0 13n 100p 100p 11.7n 25n)
+XLDD lds ld ldb vdda vssa tb_lddrv
 XLP voutp ld ldb vdda vssa tb_load
 XLN voutn ld ldb vdda vssa tb_load
 

@@ -28,10 +28,10 @@ RINN vins vinn 50
 XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
 
 * next-stage loads, sampling in each phase 2 and through the hold
-VLD ld 0 pwl(0 0 13.1n 0 13.2n {vdd} 24.8n {vdd} 24.9n 0 38.1n 0 38.2n {vdd} 49.8n {vdd} 49.9n 0
-+ 63.1n 0 63.2n {vdd} 74.8n {vdd} 74.9n 0 88.1n 0 88.2n {vdd} 99.8n {vdd} 99.9n 0 113.1n 0 113.2n {vdd})
-VLDB ldb 0 pwl(0 {vdd} 13.1n {vdd} 13.2n 0 24.8n 0 24.9n {vdd} 38.1n {vdd} 38.2n 0 49.8n 0 49.9n {vdd}
-+ 63.1n {vdd} 63.2n 0 74.8n 0 74.9n {vdd} 88.1n {vdd} 88.2n 0 99.8n 0 99.9n {vdd} 113.1n {vdd} 113.2n 0)
+* The driver inverts the source and delays it by about 0.1 ns, so the closing edges lead by that much.
+VLDS lds 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 24.8n 0 24.9n {vdd} 38n {vdd} 38.1n 0 49.8n 0 49.9n {vdd}
++ 63n {vdd} 63.1n 0 74.8n 0 74.9n {vdd} 88n {vdd} 88.1n 0 99.8n 0 99.9n {vdd} 113n {vdd} 113.1n 0)
+XLDD lds ld ldb vdda vssa tb_lddrv
 XLP voutp ld ldb vdda vssa tb_load
 XLN voutn ld ldb vdda vssa tb_load
 

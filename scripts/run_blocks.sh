@@ -16,7 +16,7 @@ done
 
 # Run each bench from its own folder, so its relative includes resolve
 status=0
-for deck in bias capnet clkgen cmfb sampler; do
+for deck in bias capnet clkgen cmfb sampler lddrv; do
     echo "run_blocks: ${deck}_tb at tt"
     if ! (cd "$root/tests/blocks" && SPICE_USERINIT_DIR="$out" ngspice -b "${deck}_tb.sp" > "$out/${deck}_tb.log" 2>&1); then
         echo "run_blocks: ${deck}_tb did not run, see $out/${deck}_tb.log" >&2
