@@ -11,7 +11,8 @@ FINAL_WINDOW = 2e-9
 SLEW_SHARE = 0.1
 HELD_PHASE = 30e-9
 STOP_LEAD = 0.5e-9
-SAMPLE_LEAD = 0.2e-9
+SAMPLE_LEAD = 0.3e-9
+RIPPLE_WINDOW = 5e-9
 MISSING_CYCLE = 41
 
 
@@ -104,6 +105,15 @@ def settling(time, wave, start, stop):
     return last_out - start, slew_end - start, initial, final
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Peak-to-peak of a wave from start to stop, ends interpolated."""
+    if stop <= start:
+        raise MeasureError("empty ripple window")
+    values = [value_at(time, wave, start), value_at(time, wave, stop)]
+    values += [v for t, v in zip(time, wave) if start < t < stop]
+    return max(values) - min(values)
+
+
 def held_phases(time, clock):
     """CLK rising and falling edges of every amplify phase longer than HELD_PHASE."""
     rising, falling = edges(time, clock, max(clock) / 2)
@@ -123,12 +133,16 @@ def settle_figures(path):
     if len(held) != 4:
         raise MeasureError(f"expected 4 held amplify phases, found {len(held)}")
     results = []
+    ripples = []
     # End each window before the next-stage switch opens, just ahead of CLK falling
     for number, (start, stop) in enumerate(held):
-        settle, slew, initial, final = settling(time, difference, start, stop - STOP_LEAD)
+        end = stop - STOP_LEAD
+        settle, slew, initial, final = settling(time, difference, start, end)
+        ripple = peak_to_peak(time, difference, end - RIPPLE_WINDOW, end)
         results.append(settle)
+        ripples.append(ripple)
         print(f"step {number}: {initial:+.4f} V to {final:+.4f} V, settles in {settle * 1e9:.3f} ns, "
-              f"slewing ends at {slew * 1e9:.3f} ns")
+              f"slewing ends at {slew * 1e9:.3f} ns, ripple {ripple * 1e3:.3f} mV")
     phase2_rising, _ = edges(time, phase2, level)
     after = [t for t in phase2_rising if t > held[0][0]]
     if not after:
@@ -138,6 +152,7 @@ def settle_figures(path):
         "t_quarter_ns": max(results[2:]) * 1e9,
         "t_settle_ns": max(results) * 1e9,
         "clk_p2_ns": (after[0] - held[0][0]) * 1e9,
+        "ripple_mv": max(ripples) * 1e3,
     }
     return figures
 

@@ -27,16 +27,19 @@ def clock_level(t, highs):
     return VDD if any(start <= t < stop for start, stop in highs) else 0.0
 
 
-def settle_case(path, taus, amplitudes, p2_delay=0.9e-9):
-    """Four held amplify phases, each an exponential approach with its own time constant."""
+def settle_case(path, taus, amplitudes, p2_delay=0.9e-9, ripples=(0, 0, 0, 0), period=2e-9):
+    """Four held amplify phases, each an exponential approach with its own time constant.
+
+    A phase can carry a sine of the given peak-to-peak amplitude on top, as a limit cycle."""
     highs = [(62.5e-9, 102.5e-9), (115e-9, 155e-9), (192.5e-9, 232.5e-9), (245e-9, 285e-9)]
     times = [index * STEP for index in range(int(290e-9 / STEP))]
     difference, clock, phase2 = [], [], []
     for t in times:
         value = 0.0
-        for (start, stop), tau, amplitude in zip(highs, taus, amplitudes):
+        for (start, stop), tau, amplitude, ripple in zip(highs, taus, amplitudes, ripples):
             if start <= t < stop:
                 value = amplitude * (1 - math.exp(-(t - start) / tau))
+                value += ripple / 2 * math.sin(2 * math.pi * (t - start) / period)
         difference.append(value)
         clock.append(clock_level(t, highs))
         phase2.append(VDD if any(start + p2_delay <= t < stop for start, stop in highs) else 0.0)
@@ -82,6 +85,26 @@ def test_settle_catches_double_time_constant(tmp_path):
     settle_case(slow, [2e-9] * 4, [0.5, -0.5, 0.125, -0.125])
     ratio = measure.settle_figures(str(slow))["t_full_ns"] / measure.settle_figures(str(fast))["t_full_ns"]
     assert ratio == pytest.approx(2.0, rel=0.02)
+
+
+def test_settle_ripple_known_amplitude(tmp_path):
+    print("settle: a 3 mV limit cycle on the second step reads 3 mV, a clean run reads none")
+    ringing = tmp_path / "ringing.txt"
+    clean = tmp_path / "clean.txt"
+    settle_case(ringing, [1e-9] * 4, [0.5, -0.5, 0.125, -0.125], ripples=(0, 3e-3, 0, 0))
+    settle_case(clean, [1e-9] * 4, [0.5, -0.5, 0.125, -0.125])
+    assert measure.settle_figures(str(ringing))["ripple_mv"] == pytest.approx(3.0, abs=0.05)
+    assert measure.settle_figures(str(clean))["ripple_mv"] < 0.01
+
+
+def test_settle_ripple_worst_in_both_orders(tmp_path):
+    print("settle: the larger ripple is picked whichever step has it")
+    first = tmp_path / "first.txt"
+    second = tmp_path / "second.txt"
+    settle_case(first, [1e-9] * 4, [0.5, -0.5, 0.125, -0.125], ripples=(4e-3, 1e-3, 0, 0))
+    settle_case(second, [1e-9] * 4, [0.5, -0.5, 0.125, -0.125], ripples=(0, 0, 1e-3, 4e-3))
+    assert measure.settle_figures(str(first))["ripple_mv"] == pytest.approx(4.0, abs=0.05)
+    assert measure.settle_figures(str(second))["ripple_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def cycles_case(path, release, last, settle_cycle, ready_cycle, amplitude=0.4, offset=0.002, common=0.0):
