@@ -12,7 +12,7 @@ if ! /usr/bin/python3 -c "import pytest" 2>/dev/null; then
 fi
 
 # Check the tools that the machine provides
-for tool in ngspice iverilog vvp signoff make; do
+for tool in ngspice iverilog vvp signoff make magic; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is missing" >&2
         exit 1
