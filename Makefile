@@ -1,10 +1,11 @@
 # Pitra
 
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= python3
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all setup sequencer test unit signoff typical review cpu plots blocks clean
+.PHONY: all setup sequencer test unit signoff typical review crossings cpu plots blocks clean
 
 all: sequencer
 
@@ -45,6 +46,10 @@ typical: sequencer
 review: sequencer
 	sh review/run_review.sh
 
+# Block benches, ring amplifier, settle and stability at the crossing corners, into review/results
+crossings: sequencer
+	sh scripts/run_crossings.sh
+
 # CPU seconds per simulated clock cycle of the whole stage at ss_cold
 cpu: sequencer
 	sh scripts/cpu_per_cycle.sh ss_cold
@@ -53,10 +58,26 @@ cpu: sequencer
 blocks:
 	sh scripts/run_blocks.sh
 
-# The README's settling plot, from the last sign-off run (needs python3-matplotlib)
-plots:
+# The README's settling plot, from the last sign-off run (needs python3-matplotlib), and the cmfb layout
+plots: layout
 	$(PYTHON) scripts/plot_settle.py build/signoff/pitra/spec/settle/tt/settle_wave.txt doc/settle_tt.png \
 	    "Full-scale settling, tt, schematic (settle bench)"
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cmfb.gds doc/cmfb_layout.png
 
 clean:
 	rm -rf build
+
+# Ring-amplifier core layout from the Magic script, and each drawn cell's schematic without its estimated wire loads
+.PHONY: layout
+layout: build/layout/cmfb.gds build/layout/cmfb.spice
+
+build/layout/cmfb.gds: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+
+build/layout/%.spice: circuits/%.spice
+	mkdir -p build/layout
+	sed '/ cparasitic /d' $< > $@
+
+# The core configuration checks the built layout
+signoff: layout

@@ -115,6 +115,80 @@ The operating point fails with floating TRIM
    in the operating point. The benches now hold AZ_HOLD high until the first CLK
    fall, as the sequencer does, so HOLD ties TRIM to VCMB.
 
+Bias over the corners
+---------------------
+
+These notes record the attempts at a ring-amplifier bias that holds at every
+corner. None of them is in the product circuits yet, and the corner rows stay
+in ``signoff/pending``. The runs were exploration copies of the circuits with
+an ideal reference current in the dead-zone bias, swept by hand. The plan that
+follows from them is in ``doc/ringamp_bias.rst``.
+
+A forced current in one stage-2 half moves the balance point
+   The nMOS half of stage 2 was fed from a node decoupled by 1 pF and pulled
+   down by a fixed 60 to 100 uA, so that the drop no longer followed the
+   stage-2 strength. In the ring-amplifier bench at ff_hot the output then
+   settled 0.2 to 0.4 V from its target. The pMOS half, still on N1, must carry
+   exactly the forced current, so the loop moves N1 to 0.7 to 0.8 V against a
+   stage-1 trip point of 0.49 V, and the summing node carries the difference
+   divided by the stage-1 gain. Both stage-2 gates were then coupled from N1
+   through capacitors, with their bias sampled in phase 1.
+
+Coupled stage-2 gates close the fast corners only
+   With both gates coupled and a swept reference, the settle bench (whole
+   stage, schematic) gave 8.7 ns at ff_hot and 8.3 ns at ff_cold against 39.5
+   and 12.8 ns for the first cut, but 11.3 ns at tt against 9.4 ns, 19.9 ns at
+   ss_hot, and a limit cycle at ss_cold for every reference from 5 to 30 uA.
+   The best reference rose from 10 uA (ss_hot) to 20 uA (tt) and 30 uA (ff),
+   as a stage-3 replica string predicts. A stage 3 three times wider (4/2 um)
+   gave 6.6 ns at ff_hot and 9.8 ns for full scale at tt, but rang at quarter
+   scale at tt and at both ss corners. Stages 1 and 2 carry a third of their
+   typical current at ss_cold, so they react too late for a stronger stage 3.
+   This is the third recorded attempt at the corner settling rows.
+
+The common mode limit-cycles at ss_cold through TRIM
+   In the settle bench at ss_cold (first cut, schematic) the quarter-scale step
+   swings 272 mV peak to peak in common mode and 37 mV differentially, and TRIM
+   swings 210 mV with it. The sense capacitors put about 0.8 of the output
+   common mode on TRIM, and the trim devices are as strong as the stage-1 nMOS,
+   so the common-mode loop gain is about five times the differential one. A
+   2 pF capacitor on TRIM cut the TRIM swing to 11 mV but still left 98 mV of
+   common-mode and 33 mV of differential limit cycle, so the differential loop
+   at ss_cold is itself too close to the edge. Not fixed yet. Other runs that
+   left ss_cold unlocked: a trim device of 1.5 um, a dead-zone resistor from 0.7
+   to 1.6 times its length, and a tap pair half as wide.
+
+One half locks without its dead zone at tt
+   With the dead-zone resistor at a tenth of its length (the planted circuit
+   slip), the ring-amplifier bench at tt still locks (0.004 mV of ripple,
+   quarter scale in 5.6 ns), while the whole stage's common mode oscillates
+   (181 mV peak to peak in the stability bench, 79 mV common-mode error and
+   8.8 mV of error in the function bench). The half in its bench has no
+   common-mode loop, and the common-mode loop is the weaker one. The planted
+   slip is therefore caught by the typical function row, and the block bench's
+   lock row cannot stand in for the stability row.
+
+Auto-zero leakage moves one half at 125 C
+   In the ring-amplifier bench at ff_hot one half's output drifted 1.3 mV in
+   23 ns after it had settled, at every bias tried, while N1 and the summing
+   node held still. The off auto-zero switch (1.2/0.5 um nMOS, threshold near
+   0.05 V at ff_hot) leaks 10 to 20 nA from N1 into the summing node, and the
+   loop moves the output to hold the summing node. Both halves leak alike, so
+   in the whole stage this is common mode. The block bench's row therefore
+   judges the ripple at the end of a held phase, not the settling time.
+
+Crossing corners
+   ``make crossings`` ran the block benches, the ring-amplifier bench, and the
+   settle and stability benches at seven crossings of process, supply,
+   temperature and passives (``review/results/crossings.txt``, schematic). The
+   bias, capnet, clkgen, cmfb and sampler benches pass at every crossing. The
+   whole stage misses as it does at the sign-off corners: settling takes 20.7
+   to 39.5 ns, and at ss, 1.08 V, -40 C with fast passives the common mode
+   limit-cycles at 328 mV peak to peak. The benches' own load-clock driver
+   skews LD and LDB by 78 to 82 ps at the slow-cold and sf crossings, against
+   the 60 ps that its test allows. These stay listed in ``signoff/pending``
+   with the corner work.
+
 Benches and scripts
 -------------------
 
@@ -152,6 +226,13 @@ ngspice misreports the total noise of OSDI devices
    In ngspice 45 the per-device total in the integrated-noise summary is wrong
    for OSDI devices (an rsil and 1 pF alone read 1.58 mV against 64.18 uV). The
    noise script sums the named parts instead.
+
+A 10 ps time step triples the run time
+   ``tran 10p`` caps the internal step at 10 ps. The ring-amplifier bench took
+   88 s at tt that way and 29 s with ``tran 50p``, and its settling figures
+   moved by 0.01 ns (11.663 against 11.658 ns), because the step control with
+   gear and a relative tolerance of 1e-4 still places the points where the
+   waveform bends. New benches use 50 ps.
 
 The clock generator's operating point fails at ss_cold
    The block bench stopped with "timestep too small" at the start of the

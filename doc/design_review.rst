@@ -1,8 +1,8 @@
 Design review
 =============
 
-Two reviews of the plan, each working concrete failing cases by hand from the
-specification and the plan alone, found the cases below. The table keeps each
+Three reviews, each working concrete failing cases by hand from the
+specification and the plan under review alone, found the cases below. The table keeps each
 case that held for the plan, its severity, what was done about it, and the test
 or run in this project that covers it. Where a run has not been built yet, the
 row says so and the item is listed in ``signoff/pending``.
@@ -164,3 +164,91 @@ Second review
      - Not built yet: after layout, settle and model run with the extracted
        ringamp, dzbias and cmfb in the full stage.
      - ``signoff/pending`` keeps the extracted settle and model runs open.
+
+Third review: the coupled stage-2 bias
+--------------------------------------
+
+The bias plan in ``doc/ringamp_bias.rst`` was reviewed by hand from the
+specification and the plan alone, against the kit's model files. The plan was
+not built into the product circuits. Cases 1, 3 and 6 withdrew it, and the
+ring amplifier keeps the self-biased stage 2 of the first cut until a plan that
+survives its review is found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At ff_hot the drop that puts stage 3 at its 100 nA thresholds is 1.03 V of
+       1.31 V, which leaves 0.14 V for each stage-2 device, less than the 0.2 V
+       of the first cut that creeps. The best swept points sat 0.1 to 0.26 V
+       below the plan's own target at every corner.
+     - Serious
+     - The target must name a stage-3 idle current per half and cap the drop at
+       VDDR less two saturation voltages of stage 2. The plan was withdrawn.
+     - Settle bench at ff_hot (first cut, 39.5 ns) and the exploration runs in
+       ``doc/design_notes.rst``.
+   * - B2
+     - Threshold mismatch of a 2/0.13 um stage-3 nMOS against its replica is
+       10.8 mV sigma, 35 mV at 3 sigma with the pMOS, before any mirror error,
+       against a drop that must hold within a few tens of millivolts.
+     - Serious
+     - Replica and mirror devices of at least 2 um2, common-centroid, and a drop
+       tolerance checked by a mismatch run.
+     - Project row ``ringamp_lock`` (ring-amplifier bench, 20 samples at
+       ss_cold and ff_hot), missed and listed.
+   * - B3
+     - With both stage-2 gates on sampled biases, the resistor ends are two fixed
+       currents in series in phase 1 and run to a rail, so stage 3 starts phase 2
+       with up to 0.35 V of overdrive in a direction set by mismatch.
+     - Serious
+     - Tie the resistor ends to the replica's stage-3 gate levels in phase 1. The
+       plan was withdrawn.
+     - Not built. The 14.8 ns quarter-scale result at tt in the exploration is
+       consistent with it but was not traced to it.
+   * - B4
+     - The binding settling rows stay open in the exploration: 14.8 ns at quarter
+       scale at tt, 19.3 ns at ss_hot, no lock at ss_cold, and ff_cold and
+       quarter scale at ff were not run with the larger stage 3.
+     - Serious
+     - Every candidate is run at both step sizes at all five corners before it is
+       built.
+     - Settle bench at five corners; ``make crossings``.
+   * - B5
+     - Sizing stage 1 three times wider for ss_cold puts stage 1 alone at 1.6 mW
+       at tt, and a series regulator for stage 1 leaves under 0.1 V of headroom
+       at ss_cold.
+     - Serious
+     - Any stage-1 change must keep the tt current inside the 1 mW budget and be
+       shown at ss_cold.
+     - Power row at tt (0.93 mW, met).
+   * - B6
+     - Stage-2 gates held on a stored bias from an outside string make the
+       capacitor-coupled, externally biased ring amplifier, not the self-biased
+       one that the specification names.
+     - Serious
+     - Stage 2 stays DC-coupled to N1. The plan was withdrawn.
+     - ``circuits/ringamp.spice`` (stage 2 gates on N1).
+   * - B7
+     - 150 fF coupling capacitors against 35 to 120 fF of stage-2 gate load lose
+       about 30 % of the stage-2 transconductance.
+     - Minor
+     - Withdrawn with the plan.
+     - None.
+   * - B8
+     - The 0.5/0.13 um bias gates conduct through one device only at ss_cold, 20
+       to 35 kohm, which leaves 6 to 18 % of the last bias on the gate node.
+     - Minor
+     - Withdrawn with the plan.
+     - None.
+   * - B9
+     - The plan's ss rows took VDDR as 1.08 V without the power-switch drop, and
+       its replica string at ss_cold carries about 2.5 uA, not none.
+     - Minor
+     - Corrected in the next plan.
+     - None.

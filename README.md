@@ -2,7 +2,7 @@
 
 Pitra is the residue amplifier between the two stages of a 40 MS/s pipelined-SAR ADC for an industrial motor-control chip. It amplifies the residue by exactly 8 and settles to 1 mV in 10 ns. It is a pseudo-differential switched-capacitor stage around two self-biased ring amplifiers, in IHP SG13G2 with sg13_lv MOS, rsil resistors and cap_cmim capacitors. It runs from 1.08 V to 1.32 V over a junction range of -40 C to 125 C, and it wakes up from power-down in a defined number of clock cycles.
 
-This is the first cut: every block is transistors, and the whole stage amplifies a full-scale sequence at the typical corner. Corners, mismatch and layout are still open; the table below shows where each row stands.
+Every block is transistors, and the whole stage amplifies a full-scale sequence at the typical corner. The slow and fast corners are still open, and of the ring-amplifier core only the common-mode feedback cell is drawn so far. The table below shows where each row stands, and `doc/ringamp_bias.rst` with `doc/design_notes.rst` shows what was tried at the corners.
 
 ## Block diagram
 
@@ -30,27 +30,30 @@ Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. 
 
 ## Results
 
-Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated wire loads, junction areas on every MOS). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the corners that the row runs at. "missed" rows stand in `signoff/pending` with their figure and reason; "not built" rows have no bench yet.
+Figures come from `signoff run` on `signoff/pitra.toml` (schematic, estimated wire loads, junction areas on every MOS) and on `signoff/core.toml` (the drawn cmfb, extracted). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the corners that the row runs at. "missed" rows stand in `signoff/pending` with their figure and reason; "not built" rows have no bench yet.
 
 | Row | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Full-scale settling to 1 mV | at most 10 ns | 9.40 ns | 39.5 ns, ff_hot (no settling within the 40 ns phase) | schematic | missed |
-| Quarter-scale settling to 1 mV | at most 10 ns | 8.93 ns | 39.5 ns, ss_cold | schematic | missed |
-| Settling for 60 MS/s (stretch) | at most 6.5 ns | 9.40 ns | tt only | schematic | missed |
-| Gain error, untrimmed | within 1 % | -0.39 % | -32.3 %, ff_hot | schematic | missed |
-| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | -0.79 to -0.11 % | -34.9 %, ff_hot | schematic | missed |
+| Full-scale settling to 1 mV | at most 10 ns | 9.37 ns | 39.5 ns, ff_hot (no settling within the 40 ns phase) | schematic | missed |
+| Quarter-scale settling to 1 mV | at most 10 ns | 8.95 ns | 39.5 ns, ss_cold | schematic | missed |
+| Settling for 60 MS/s (stretch) | at most 6.5 ns | 9.37 ns | tt only | schematic | missed |
+| Gain error, untrimmed | within 1 % | -0.40 % | -32.6 %, ff_hot | schematic | missed |
+| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | -0.81 to -0.10 % | -35.3 %, ff_hot | schematic | missed |
 | Input-referred noise at 125 C (estimate) | at most 200 uV | 108 uV | 115 uV, ff_hot | schematic | met |
-| Power at 40 MS/s | at most 1 mW | 0.926 mW | tt only | schematic | met |
+| Power at 40 MS/s | at most 1 mW | 0.925 mW | tt only | schematic | met |
 | Power-down current | at most 5 uA | ff_hot only | 2.93 uA, ff_hot | schematic | met |
 | Wake-up to READY and settled output | at most 20 cycles | 15 | 41, ss_hot and ff_hot; no value at ss_cold | schematic | missed |
 | Model agreement | at most 2 mV | | | model | not built |
 | Two-stage converter SNDR (stretch) | at least 60 dB | | | model | not built |
-| Function, 12 samples, typical | at most 6 mV | 1.95 mV | tt only | schematic | met |
-| Function, 12 samples, every corner | at most 6 mV | 1.95 mV | 144 mV, ff_hot | schematic | missed |
+| Function, 12 samples, typical | at most 6 mV | 1.94 mV | tt only | schematic | met |
+| Function, 12 samples, every corner | at most 6 mV | 1.94 mV | 144 mV, ff_hot | schematic | missed |
 | Stability, ripple at the end of 40 ns | at most 1 mV | 0.001 mV | 300 mV, ss_cold | schematic | missed |
 | Start-up from a supply ramp | at most 20 cycles | 15 | 41, ss_hot, ss_cold and ff_hot | schematic | missed |
-| Output common mode (project row) | at most 30 mV | 4.1 mV | 66 mV, ss_cold | schematic | missed |
-| Stage-2 current at ss_cold (project row) | at least 20 uA | ss_cold only | 32.6 uA, ss_cold | schematic | met |
+| Output common mode (project row) | at most 30 mV | 4.1 mV | 69 mV, ss_cold | schematic | missed |
+| Stage-2 current at ss_cold (project row) | at least 20 uA | ss_cold only | 32.7 uA, ss_cold | schematic | met |
+| Ring-amplifier half locks with mismatch (project row, 20 samples) | at most 1 mV | ss_cold and ff_hot only | 5.2 mV, ff_hot | schematic | missed |
+| Common-mode sensing of cmfb (project row) | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed |
+| cmfb DRC and LVS | clean, matched | clean, matched | | layout | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
 | Flow slack, derate and routing | no negative slack, 5 %, 0 violations | | | gates | not built |
 
@@ -58,9 +61,22 @@ Figures come from `signoff run signoff/pitra.toml` on the schematic (estimated w
 
 The plot shows the error from the final value of the two held full-scale steps of the settle bench at tt (schematic, sign-off run); the dashed lines are the 1 mV band and the red line the 10 ns limit. `make plots` draws it again from the last sign-off run with `scripts/plot_settle.py`.
 
-The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
+The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The power figure counts the bench's CLK driver, which runs from VDDA. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
 
-The project adds two rows of its own. `output_common_mode`: the function bench's output common mode may lie at most 30 mV from VCM at every sampling edge, which keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized. `stage2_current_cold`: at ss_cold each half of stage 2 carries at least 20 uA, enough to slew the stage-3 gates (about 20 fF) by 0.3 V in 0.3 ns.
+The project adds rows of its own:
+
+| Row | Bench | What it holds |
+|---|---|---|
+| `output_common_mode` | function | The output common mode lies at most 30 mV from VCM at every sampling edge, which keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized. |
+| `stage2_current_cold` | optable | At ss_cold each half of stage 2 carries at least 20 uA, enough to slew the stage-3 gates (about 20 fF) by 0.3 V in 0.3 ns. |
+| `ringamp_lock` | ringamp | One ring-amplifier half in closed loop with its capacitors, the real sampler and a next-stage load leaves at most 1 mV of ripple (in the differential scale of the stage) over the last 5 ns of a held amplify phase, for each of 20 mismatch samples at ss_cold and at ff_hot. |
+| `cmfb_sensing` | cmfb (core) | On the drawn cmfb, TRIM against VCMB differs by at most 30 mV from the output common mode against VCM at the end of every amplify phase. |
+
+![cmfb layout](doc/cmfb_layout.png)
+
+The common-mode feedback cell as `layout/core.tcl` draws it (44 by 35 um): the refresh capacitor pair below, the transmission gates with a dummy at each row end in the middle, and the sense capacitor pair above, each pair between two dummies. `make plots` draws it again from the built GDS with `scripts/plot_layout.py`.
+
+Two planted faults are checked by sign-off. A dead-zone resistor at a tenth of its length (`tests/faults/dz_resistor_tenth.patch`) makes the common mode oscillate at tt, which the typical function row catches. A refresh switch of cmfb wired to the wrong phase bus in the layout script (`tests/faults/cmfb_gate_wrong_phase.patch`) is caught by LVS.
 
 ## Tools
 
@@ -70,6 +86,7 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | The sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | Every bench |
+| Magic with the kit's tech files | The core layout from `layout/core.tcl` |
 | Icarus Verilog with ngspice's `ivlng` | The sequencer in d_cosim and its reset test |
 | Python 3 with pytest | The measurement scripts and their tests |
 
@@ -87,7 +104,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
 
 ## Files
 
@@ -96,10 +113,11 @@ make test
 | `circuits/` | One subcircuit a file: ringamp, dzbias, capnet, sampler, cmfb, bias, clkgen; the top levels pitra_core and pitra |
 | `rtl/` | The wake-up sequencer |
 | `benches/` | One deck a row, the bench fixture, and the measurement scripts `measure.py` and `noise.py` |
-| `review/` | The operating-point table and switch sweep, with their results |
-| `signoff/` | The configuration, the copied lock, and `pending` |
-| `tests/` | Tests of the measurement scripts, block benches, and test inputs in `tests/cases` |
-| `doc/` | The design review table and the design notes |
+| `layout/` | The Magic script that draws the core cells from the kit's device generators |
+| `review/` | The operating-point table, switch sweep and crossing corners, with their results |
+| `signoff/` | The configurations (`pitra.toml` for the stage, `core.toml` for the drawn core), the copied lock, and `pending` |
+| `tests/` | Tests of the measurement scripts, block benches, planted faults in `tests/faults`, and test inputs in `tests/cases` |
+| `doc/` | The design review table, the design notes and the ring-amplifier bias plan |
 
 ## CPU time
 
