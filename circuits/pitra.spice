@@ -1,10 +1,11 @@
 * Pitra top level
 
-* The sequencer runs in Icarus through d_cosim. Benches get $ROOT replaced by
-* the project's root. A plain ngspice run must pass sequencer="..." instead,
-* because ngspice does not expand it.
+* The sequencer runs in Icarus through d_cosim. Its path is relative to the run
+* folder, build/NAME/NAME/spec/BENCH/CORNER, because ngspice lowercases the
+* netlist and an absolute path through a folder with capitals is then not found.
+* A plain ngspice run must pass sequencer="..." in lowercase.
 .subckt pitra VINP VINN VOUTP VOUTN VCM CLK PD RST_N READY VDDA VSSA VDDD VSSD
-+ sequencer="$ROOT/build/sequencer/pitra_sequencer.vvp"
++ sequencer="../../../../../sequencer/pitra_sequencer.vvp"
 
 * Analog core
 Xcore VINP VINN VOUTP VOUTN VCM CLK PWR_EN AZ_HOLD VDDA VSSA pitra_core

@@ -168,6 +168,21 @@ One half locks without its dead zone at tt
    slip is therefore caught by the typical function row, and the block bench's
    lock row cannot stand in for the stability row.
 
+The common-mode loop has no phase margin at ss_cold
+   The loop-gain table (``make review``, ``review/results/loopgain.txt``,
+   schematic) breaks both outputs by double injection at the amplify-phase
+   operating point. The common-mode loop gain is 13 to 14 dB above the
+   differential one at every corner, from the sense capacitors and trim devices
+   and the larger common-mode feedback factor, so it crosses unity at 132 to
+   273 MHz against 13 to 58 MHz. Its phase margin is 43 degrees at tt, 46 at
+   ss_hot and 1 degree (0.3 dB of gain margin) at ss_cold, where the internal
+   poles are four times slower, which is the common-mode limit cycle of the
+   settle and stability benches. The differential loop keeps 55 degrees and
+   18 dB there. At ff_hot the differential loop gain is only 24 dB and crosses
+   at 13 MHz, the stage-2 triode creep. The next attempt must bring the
+   common-mode loop gain down to the differential one and lift the ff_hot
+   loop gain, before anything else.
+
 Auto-zero leakage moves one half at 125 C
    In the ring-amplifier bench at ff_hot one half's output drifted 1.3 mV in
    23 ns after it had settled, at every bias tried, while N1 and the summing
@@ -191,6 +206,16 @@ Crossing corners
 
 Benches and scripts
 -------------------
+
+The sequencer's path was lowercased by ngspice
+   In a clean clone under a temporary folder whose name had capitals, every
+   wake-up, start-up and power-down run failed to open the sequencer
+   (``/tmp/ci.qf8o/...: Unable to open input file``), and three of them hung
+   in d_cosim until sign-off's 30-minute time-out. ngspice lowercases the whole
+   netlist, quoted strings of a ``.model`` too, so the absolute path that
+   ``$ROOT`` gave was wrong whenever it held a capital. The path is now
+   relative to the run folder, which sign-off always places five levels below
+   ``build``.
 
 A ``>`` inside ``let`` is a redirection
    In an ngspice control block, ``let x = (time > t0)`` wrote a file named

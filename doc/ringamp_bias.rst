@@ -184,3 +184,8 @@ what the next plan must address at ss_cold:
   length, and a tap pair half as wide all left ss_cold unlocked. A 1.8 pF
   bottom-plate load stopped the ss_cold operating point (timestep too small). A resistor at 0.7 times its length gave 5.6 ns at ff_cold and
   22.6 ns at ff_hot, but 11.6 ns at tt.
+* The loop-gain table (``review/results/loopgain.txt``) puts numbers on both:
+  the common-mode loop runs 13 to 14 dB above the differential one at every
+  corner and has 1 degree of phase margin at ss_cold, and the differential loop
+  gain at ff_hot is 24 dB against 45 dB at tt. The next plan starts from these
+  two figures.

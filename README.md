@@ -104,7 +104,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make review` reruns the operating-point table and the switch on-resistance sweep into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
 
 ## Files
 
@@ -114,7 +114,7 @@ make test
 | `rtl/` | The wake-up sequencer |
 | `benches/` | One deck a row, the bench fixture, and the measurement scripts `measure.py` and `noise.py` |
 | `layout/` | The Magic script that draws the core cells from the kit's device generators |
-| `review/` | The operating-point table, switch sweep and crossing corners, with their results |
+| `review/` | The operating-point table, switch sweep, loop-gain table and crossing corners, with their results |
 | `signoff/` | The configurations (`pitra.toml` for the stage, `core.toml` for the drawn core), the copied lock, and `pending` |
 | `tests/` | Tests of the measurement scripts, block benches, planted faults in `tests/faults`, and test inputs in `tests/cases` |
 | `doc/` | The design review table, the design notes and the ring-amplifier bias plan |
