@@ -121,20 +121,21 @@ make test
 
 ## CPU time
 
-At ss_cold the whole stage costs 4.5 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 72 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there. `make cpu` repeats the measurement.
+At ss_cold the whole stage costs 5.9 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 94 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there, and the transistor driver of the next-stage load switches adds its edges to every cycle. `make cpu` repeats the measurement.
 
-The whole sign-off run took about 5,200 CPU seconds, about 14 minutes on 8 cores:
+The whole sign-off run of `signoff/pitra.toml` took about 6,600 CPU seconds, and `.ci/run` took 17 minutes on 8 cores in a clean clone:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| function | 5 | 333 |
-| gain (with 100 mismatch samples) | 105 | 2,799 |
-| noise | 3 | 5 |
-| pdcurrent | 1 | 37 |
-| power | 1 | 44 |
-| settle | 5 | 397 |
-| stability | 5 | 297 |
-| startup | 5 | 619 |
-| wakeup | 5 | 649 |
+| function | 5 | 404 |
+| gain (with 100 mismatch samples) | 105 | 2,172 |
+| noise | 3 | 13 |
+| pdcurrent | 1 | 88 |
+| power | 1 | 64 |
+| ringamp (40 mismatch samples) | 40 | 1,123 |
+| settle | 5 | 223 |
+| stability | 5 | 173 |
+| startup | 5 | 1,100 |
+| wakeup | 5 | 1,267 |
 
-CI prints this table for every run (`scripts/bench_times.py`).
+CI prints this table for every run (`scripts/bench_times.py`). The core configuration adds about a minute and a half for the cmfb bench, DRC, LVS and its fault.
