@@ -183,6 +183,40 @@ The common-mode loop has no phase margin at ss_cold
    common-mode loop gain down to the differential one and lift the ff_hot
    loop gain, before anything else.
 
+What moves the common-mode margin
+   Loop-gain runs (``review/loopgain.sp`` on exploration copies of the
+   circuits, schematic, not kept) give the common-mode phase margin at ss_cold
+   for single changes:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Common-mode margin at ss_cold
+        - Common-mode margin at tt
+      * - none (first cut)
+        - 1 degree, 0.3 dB
+        - 43 degrees
+      * - trim device 1.5 um for 6 um
+        - 17 degrees, 5.4 dB
+        - 55 degrees
+      * - 2 pF from TRIM to VSSA
+        - 29 degrees, 9.5 dB
+        - 60 degrees
+      * - 1 pF on TRIM and a 1.5 um trim device
+        - 30 degrees, 9.9 dB
+        - 61 degrees
+      * - bottom-plate load 1.35 pF for 0.7 pF
+        - 2 degrees, 0.6 dB
+        - 43 degrees
+
+   The differential loop stays near 50 to 55 degrees at ss_cold in each case.
+   Attenuating the TRIM path is worth most of the margin, and the bottom-plate
+   load very little. The 2 pF TRIM capacitor alone did not stop the transient
+   limit cycle at ss_cold (98 mV, above), so about 30 degrees is not enough
+   once stage 3 turns on, and a weaker trim device must still pull out the
+   switch charge (first cut note on the output common mode).
+
 Auto-zero leakage moves one half at 125 C
    In the ring-amplifier bench at ff_hot one half's output drifted 1.3 mV in
    23 ns after it had settled, at every bias tried, while N1 and the summing
