@@ -80,6 +80,28 @@ simulate() {
     [ -f "$log" ] || fail "no log for $bench at $corner ($log)"
 }
 
+# Print one row a figure of bench $1, one column a corner, from its list $2 of name|unit|method
+# The list comes from a here-document, not a pipe, so that fail stops the script.
+table_rows() {
+    bench=$1
+    printf '%-20s %-5s' figure unit
+    for corner in $corners; do
+        printf ' %12s' "$corner"
+    done
+    printf '  %s\n' method
+    while IFS='|' read -r name unit method; do
+        printf '%-20s %-5s' "$name" "$unit"
+        for corner in $corners; do
+            value=$(figure "$name" "$build/${bench}_$corner/spec/$bench/$corner/run.log")
+            [ -n "$value" ] || fail "$bench printed no $name at $corner"
+            printf ' %12.5g' "$value"
+        done
+        printf '  %s\n' "$method"
+    done <<FIGURES
+$2
+FIGURES
+}
+
 # Print the value of figure $1 from log $2, or nothing
 figure() {
     awk -v name="$1" '$1 == name && $2 == "=" && $3 ~ /^[-+0-9.]/ { value = $3 } END { if (value != "") print value }' "$2"
@@ -99,20 +121,7 @@ optable_table() {
         echo "Made by review/optable.sp, bench optable, corners $corners, schematic netlist (signoff sim --schematic)."
         echo "Averages over 147.6 to 152.6 ns, the last 5 ns of 40 ns held in amplify after four cycles with zero input, ring amplifier half Xrap."
         echo
-        printf '%-20s %-5s' figure unit
-        for corner in $corners; do
-            printf ' %12s' "$corner"
-        done
-        printf '  %s\n' method
-        echo "$optable_figures" | while IFS='|' read -r name unit method; do
-            printf '%-20s %-5s' "$name" "$unit"
-            for corner in $corners; do
-                value=$(figure "$name" "$build/optable_$corner/spec/optable/$corner/run.log")
-                [ -n "$value" ] || fail "optable printed no $name at $corner"
-                printf ' %12.5g' "$value"
-            done
-            printf '  %s\n' "$method"
-        done
+        table_rows optable "$optable_figures"
 
         # Flag corners whose hold window is a limit cycle, not an idle state
         for corner in $corners; do
@@ -189,20 +198,7 @@ loopgain_table() {
         echo "Where the transient limit-cycles (optable.txt), this DC point is an equilibrium that the stage does not rest at."
         echo "Device currents are those of half Xrap."
         echo
-        printf '%-20s %-5s' figure unit
-        for corner in $corners; do
-            printf ' %12s' "$corner"
-        done
-        printf '  %s\n' method
-        echo "$loopgain_figures" | while IFS='|' read -r name unit method; do
-            printf '%-20s %-5s' "$name" "$unit"
-            for corner in $corners; do
-                value=$(figure "$name" "$build/loopgain_$corner/spec/loopgain/$corner/run.log")
-                [ -n "$value" ] || fail "loopgain printed no $name at $corner"
-                printf ' %12.5g' "$value"
-            done
-            printf '  %s\n' "$method"
-        done
+        table_rows loopgain "$loopgain_figures"
 
         # Flag corners whose amplify .op lost the island charge, and loops with little margin
         for corner in $corners; do
