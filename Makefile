@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all setup sequencer test unit signoff typical review crossings cpu plots blocks clean
+.PHONY: all setup sequencer test unit signoff typical review crossings cpu plots blocks flow clean
 
 all: sequencer
 
@@ -63,6 +63,10 @@ plots: layout
 	$(PYTHON) scripts/plot_settle.py build/signoff/pitra/spec/settle/tt/settle_wave.txt doc/settle_tt.png \
 	    "Full-scale settling, tt, schematic (settle bench)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cmfb.gds doc/cmfb_layout.png
+
+# Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh flow/run_flow.sh
 
 clean:
 	rm -rf build

@@ -238,6 +238,22 @@ Crossing corners
    the 60 ps that its test allows. These stay listed in ``signoff/pending``
    with the corner work.
 
+Sequencer flow
+--------------
+
+The gated counters were timed on the wrong edge
+   Synthesis for the stock flow builds the clock gate (CLK and the latched
+   enable) as a NAND and an inverter, and the AZ_HOLD flip-flop is clocked
+   straight from the NAND. Without a clock of its own on the NAND output,
+   OpenSTA took the latch's gate-to-output arc into the clock path, and with a
+   plain generated clock there the counters were timed on the wrong edge. The
+   constraints now put an inverted, combinational generated clock on the NAND
+   output (``flow/pitra_sequencer.sdc``). The routed sequencer then has 6.10 ns
+   of setup slack and 0.079 ns of hold slack, worst of the slow and fast
+   corners with a 5 % derate, and no routing violation (``make flow``). No
+   gating check is inferred on that NAND, which stays listed in
+   ``signoff/pending``.
+
 Benches and scripts
 -------------------
 

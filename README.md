@@ -55,7 +55,8 @@ Figures come from `signoff run` on `signoff/pitra.toml` (schematic, estimated wi
 | Common-mode sensing of cmfb (project row) | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed |
 | cmfb DRC and LVS | clean, matched | clean, matched | | layout | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
-| Flow slack, derate and routing | no negative slack, 5 %, 0 violations | | | gates | not built |
+| Flow setup and hold slack, slow and fast corners | no negative slack | 6.10 ns setup, 0.079 ns hold (worst of both corners) | | routed gates | met |
+| Flow derate and routing | 5 %, 0 violations | 5 %, 0 | | routed gates | met |
 
 ![Full-scale settling at tt](doc/settle_tt.png)
 
@@ -87,6 +88,7 @@ The project needs these tools on the machine:
 | `signoff` | The sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | Every bench |
 | Magic with the kit's tech files | The core layout from `layout/core.tcl` |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | The sequencer's flow, `flow/run_flow.sh` |
 | Icarus Verilog with ngspice's `ivlng` | The sequencer in d_cosim and its reset test |
 | Python 3 with pytest | The measurement scripts and their tests |
 
@@ -104,7 +106,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners with a 5 % derate (about 2 minutes; sign-off runs the same script as its `flow` bench). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
 
 ## Files
 
@@ -112,6 +114,7 @@ make test
 |---|---|
 | `circuits/` | One subcircuit a file: ringamp, dzbias, capnet, sampler, cmfb, bias, clkgen; the top levels pitra_core and pitra |
 | `rtl/` | The wake-up sequencer |
+| `flow/` | The sequencer's flow configuration, constraints and the script that runs and times it |
 | `benches/` | One deck a row, the bench fixture, and the measurement scripts `measure.py` and `noise.py` |
 | `layout/` | The Magic script that draws the core cells from the kit's device generators |
 | `review/` | The operating-point table, switch sweep, loop-gain table and crossing corners, with their results |
