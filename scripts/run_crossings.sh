@@ -49,18 +49,27 @@ block_deck() {
         "tests/blocks/${deck}_tb.sp" > "$folder/${deck}_tb.sp"
     grep -q "mos_$process\$" "$folder/${deck}_tb.sp" || fail "$deck: no corner line to change"
     grep -q "^\.temp $temp\$" "$folder/${deck}_tb.sp" || fail "$deck: no temperature line to change"
+    grep -q "^\.param vdd=$vdd\$" "$folder/${deck}_tb.sp" || fail "$deck: no supply line to change"
 }
 
-# Run the block benches, a few at a time
-echo "run_crossings: block benches"
-echo "$corners" | while read -r name process vdd temp res cap; do
+# Write the block benches
+# The loop reads a here-document, not a pipe, so that fail stops the script.
+echo "run_crossings: writing block benches"
+: > "$build/blocks.txt"
+while read -r name process vdd temp res cap; do
     for deck in $blocks; do
         block_deck "$deck" "$name" "$process" "$vdd" "$temp" "$res" "$cap"
-        echo "$name $deck"
+        echo "$name $deck" >> "$build/blocks.txt"
     done
-done | xargs -P "$jobs" -L 1 sh -c '
+done <<CORNERS
+$corners
+CORNERS
+
+# Run them, a few at a time
+echo "run_crossings: block benches"
+xargs -P "$jobs" -L 1 sh -c '
     folder="'"$build"'/$0/tests/blocks"
-    cd "$folder" && SPICE_USERINIT_DIR="'"$root/$build"'" ngspice -b "$1_tb.sp" > "$1_tb.log" 2>&1 || echo "ngspice stopped" >> "$1_tb.log"'
+    cd "$folder" && SPICE_USERINIT_DIR="'"$root/$build"'" ngspice -b "$1_tb.sp" > "$1_tb.log" 2>&1 || echo "ngspice stopped" >> "$1_tb.log"' < "$build/blocks.txt"
 
 # Run the stage benches through signoff, one corner a process
 echo "run_crossings: ring amplifier, settle and stability"
@@ -78,7 +87,7 @@ echo "run_crossings: writing $results"
     echo "tests/blocks with their corner lines changed, and from signoff sim $config on the stage benches."
     echo "A block bench prints PASS or FAIL against its own checks; a stage bench prints its figures."
     echo
-    echo "$corners" | while read -r name process vdd temp res cap; do
+    while read -r name process vdd temp res cap; do
         echo "$name: $process, $vdd V, $temp C, res $res, cap $cap"
         for deck in $blocks; do
             log="$build/$name/tests/blocks/${deck}_tb.log"
@@ -101,7 +110,9 @@ echo "run_crossings: writing $results"
             [ -n "$line" ] || line="did not run: $(grep -m 1 -i "error" "$log" || echo 'no figures')"
             printf '  %-10s %s\n' "$bench" "${line#"$bench $name: "}"
         done
-    done
+    done <<CORNERS
+$corners
+CORNERS
 } > "$build/crossings.txt"
 mv "$build/crossings.txt" "$results"
 cat "$results"
