@@ -5,17 +5,20 @@ PYTHON_EXE ?= python3
 JOBS ?= 8
 CORNER ?= tt
 
-.PHONY: all setup sequencer test unit signoff typical review crossings cpu plots blocks flow clean
+.PHONY: all setup sequencer test unit signoff typical review crossings cpu plots blocks flow datasheet clean
 
 all: sequencer
 
 setup:
 	sh scripts/setup.sh
 
-# Build the sequencer for d_cosim and run its reset test
-sequencer: build/sequencer/pitra_sequencer.vvp
+# Run the sequencer's reset test and map it to kit cells
+sequencer: build/sequencer/sequencer_tb.log build/sequencer/pitra_sequencer_cells.spice
 
-build/sequencer/pitra_sequencer.vvp: rtl/pitra_sequencer.sv tests/blocks/sequencer_tb.sv scripts/build_sequencer.sh
+build/sequencer/pitra_sequencer_cells.spice: rtl/pitra_sequencer.sv scripts/synth_sequencer.sh
+	sh scripts/synth_sequencer.sh
+
+build/sequencer/sequencer_tb.log: rtl/pitra_sequencer.sv tests/blocks/sequencer_tb.sv scripts/build_sequencer.sh
 	sh scripts/build_sequencer.sh
 
 # Tests of the project's own measurement scripts
@@ -63,6 +66,11 @@ plots: layout
 	$(PYTHON) scripts/plot_settle.py build/signoff/pitra/spec/settle/tt/settle_wave.txt doc/settle_tt.png \
 	    "Full-scale settling, tt, schematic (settle bench)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cmfb.gds doc/cmfb_layout.png
+
+# The datasheet's table and curves, from the last sign-off runs (needs python3-matplotlib)
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/pitra build/signoff/core
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/pitra doc
 
 # Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -1,6 +1,7 @@
 * Pitra power-down current bench: every pin but the grounds, CLK running
 
 .include circuits/pitra_core.spice
+.include build/sequencer/pitra_sequencer_cells.spice
 .include circuits/pitra.spice
 .include benches/fixture.spice
 
@@ -42,11 +43,12 @@ XLN voutn ld ldb vckp vssa tb_load
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the sequencer's cells triple the device count
+option method=gear reltol=1e-4 klu
 save i(VDDA) i(VDDD) i(VCMS) i(VINPS) i(VINNS)
 tran 50p 550n
 
-* 10 cycles after 300 ns; the sequencer itself is RTL, so VDDD carries only its buffers
+* 10 cycles after 300 ns; VDDD carries the sequencer's cells and buffers
 meas tran ia avg i(VDDA) from=300n to=550n
 meas tran id avg i(VDDD) from=300n to=550n
 meas tran ic avg i(VCMS) from=300n to=550n

@@ -1,10 +1,13 @@
-* Pitra power bench: 8 cycles of a full-scale sequence after 4 cycles of start
+* Pitra power bench: 8 cycles of a full-scale sequence once the sequencer is ready
 
 .include circuits/pitra_core.spice
+.include build/sequencer/pitra_sequencer_cells.spice
+.include circuits/pitra.spice
 .include benches/fixture.spice
 
 * supplies and references
 VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
 VSSA vssa 0 0
 VCMS vcms 0 {vdd/2}
 RCM vcms vcm 50
@@ -13,10 +16,13 @@ RCM vcms vcm 50
 VCKS cks 0 pulse({vdd} 0 12.5n 100p 100p 12.4n 25n)
 XCKD cks clk vdda vssa tb_clkdrv
 
-* an awake stage; the auto-zero hold of the sequencer ends at the first CLK fall
-* The hold also ties TRIM to VCMB, which gives the operating point a DC path there.
-VPWR pwr_en 0 {vdd}
-VAZH az_hold 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+* power-down released before the first CLK rise, so READY is high from 337.5 ns
+* The operating point is taken in power-down, where the auto-zero hold ties
+* TRIM to VCMB and gives it a DC path.
+VPD pdin 0 pwl(0 {vddd} 1n {vddd} 1.1n 0)
+RPD pdin pd 50
+VRST rstin 0 {vddd}
+RRST rstin rst_n 50
 
 * inputs: full scale, alternating sign every cycle from cycle 1
 .param fs=0.0625 cmi={vdd/2} a={0.95*fs/2}
@@ -25,7 +31,8 @@ VINNS vinns 0 pulse({cmi+a} {cmi-a} 26n 100p 100p 24.9n 50n)
 RINP vinps vinp 50
 RINN vinns vinn 50
 
-XDUT vinp vinn voutp voutn vcm clk pwr_en az_hold vdda vssa pitra_core
+XDUT vinp vinn voutp voutn vcm clk pd rst_n ready vdda vssa vddd 0 pitra
+XCR ready 0 cap_cmim w=5u l=5u
 
 * next-stage loads
 * Their clock driver runs from its own bench supply, so its power is not counted.
@@ -39,17 +46,29 @@ XLN voutn ld ldb ldp vssa tb_load
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save i(VDDA) i(VCMS) v(vcms) v(vdda)
-tran 50p 300n
+* KLU, because the sequencer's cells triple the device count
+option method=gear reltol=1e-4 klu
+save i(VDDA) i(VDDD) i(VCMS) v(vcms) v(vdda) v(vddd) v(ready)
+tran 50p 575n
 let pvdda = -v(vdda)*i(VDDA)
+let pvddd = -v(vddd)*i(VDDD)
 let pvcm = -v(vcms)*i(VCMS)
 
-* The sequencer's supply is left out: it runs as RTL here.
-meas tran pa avg pvdda from=100n to=300n
-meas tran pcm avg pvcm from=100n to=300n
-let p_mw = 1000*(pa + pcm)
+* stop if READY is not high over the window
+meas tran supply avg v(vddd) from=375n to=575n
+meas tran ready_low min v(ready) from=375n to=575n
+if ready_low < 0.9*supply
+  echo "Error: READY is low in the power window"
+end
+
+* 8 cycles from the CLK fall at 375 ns
+meas tran pa avg pvdda from=375n to=575n
+meas tran pdig avg pvddd from=375n to=575n
+meas tran pcm avg pvcm from=375n to=575n
+let p_mw = 1000*(pa + pdig + pcm)
+let p_vddd_uw = 1e6*pdig
 let p_vcm_uw = 1e6*pcm
+echo "p_vddd_uw = $&p_vddd_uw"
 echo "p_vcm_uw = $&p_vcm_uw"
 echo "p_mw = $&p_mw"
 

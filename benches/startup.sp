@@ -1,6 +1,7 @@
 * Pitra start-up bench: supplies ramped from zero with reset held low
 
 .include circuits/pitra_core.spice
+.include build/sequencer/pitra_sequencer_cells.spice
 .include circuits/pitra.spice
 .include benches/fixture.spice
 
@@ -42,9 +43,22 @@ XLN voutn ld ldb vdda vssa tb_load
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(voutp) v(voutn) v(vcm) v(ready) v(clk)
+* KLU, because the sequencer's cells triple the device count
+option method=gear reltol=1e-4 klu
+save v(voutp) v(voutn) v(vcm) v(ready) v(clk) v(vddd) v(xdut.pwr_en) v(xdut.az_hold)
 tran 50p 951n
+
+* stop unless the sequencer outputs sit at their reset levels at the end of the ramp
+* A wrong or undecided state would otherwise only shift the cycle count.
+meas tran ramp_supply find v(vddd) at=199n
+meas tran ramp_pwr_en find v(xdut.pwr_en) at=199n
+meas tran ramp_az_hold find v(xdut.az_hold) at=199n
+meas tran ramp_ready find v(ready) at=199n
+let reset_wrong = (ramp_pwr_en gt 0.1*ramp_supply) + (ramp_az_hold lt 0.9*ramp_supply) + (ramp_ready gt 0.1*ramp_supply)
+echo "reset_wrong = $&reset_wrong"
+if reset_wrong > 0
+  echo "Error: the sequencer is not in reset at the end of the supply ramp"
+end
 
 * waveforms for benches/measure.py cycles
 wrdata cycles_wave.txt v(voutp) v(voutn) v(vcm) v(ready) v(clk)

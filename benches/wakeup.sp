@@ -1,6 +1,7 @@
 * Pitra wake-up bench: PD released at a CLK edge, 40 cycles with the sequencer
 
 .include circuits/pitra_core.spice
+.include build/sequencer/pitra_sequencer_cells.spice
 .include circuits/pitra.spice
 .include benches/fixture.spice
 
@@ -41,7 +42,8 @@ XLN voutn ld ldb vdda vssa tb_load
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the sequencer's cells triple the device count
+option method=gear reltol=1e-4 klu
 save v(voutp) v(voutn) v(vcm) v(ready) v(clk)
 tran 50p 1126n
 

@@ -252,7 +252,57 @@ The gated counters were timed on the wrong edge
    of setup slack and 0.079 ns of hold slack, worst of the slow and fast
    corners with a 5 % derate, and no routing violation (``make flow``). No
    gating check is inferred on that NAND, which stays listed in
-   ``signoff/pending``.
+   ``signoff/pending``. Since CLK is also gated off in power-down (below),
+   synthesis builds an AND gate for the counters and a NAND gate for AZ_HOLD
+   behind the enable latch, and the power-down gate gets a generated clock of
+   its own. The latch in front of that gate samples PD and RST_N with no
+   clock, as the synchroniser does, so its D pin is the one unconstrained
+   endpoint that ``flow/run_flow.sh`` accepts. The flow then gave 5.70 ns of
+   setup slack and 0.117 ns of hold slack (``make flow``).
+
+The sequencer in kit cells draws 2.8 uA in power-down
+   With the sequencer as the Yosys netlist of kit cells instead of RTL in
+   d_cosim, the power-down bench at ff_hot (schematic) read 5.61 uA against
+   2.93 uA, of which VDDD carried 2.80 uA. With CLK stopped VDDD carried
+   1.31 uA, so about 1.5 uA was CLK toggling the clock pins of the two
+   synchroniser flip-flops, the enable latch and its gate, all held in reset.
+   The sequencer now gates CLK behind a latch that is transparent while CLK
+   is low and holds ``~(PD | ~RST_N)``, so in power-down only that latch and
+   its AND gate see CLK. The same bench then read 5.08 uA (VDDA 2.14, VDDD
+   2.27, VCM 0.66 uA), still above the 5 uA row, and the row stands in
+   ``signoff/pending``. The architecture gave the sequencer 0.5 uA, but its
+   42 cells leak about 1.2 uA at ff_hot on their own.
+
+The kit cells make the sequencer benches slow
+   The 42 cells add about 500 transistors to a core of a few hundred, and the
+   wake-up, start-up, power and power-down benches took 3 to 10 times longer
+   (power at tt 50 s with d_cosim, 512 s with the cells, partly because it now
+   waits for READY). These four decks use ngspice's KLU solver, which ran the
+   power bench at tt in 348 s.
+
+Stage model
+-----------
+
+The half bench's stand-in for the other half read 0.55 % low
+   The first run of the model bench at tt (schematic) put the model's settled
+   full-scale output 2.76 mV below the stage's (0.4945 against 0.4972 V). The
+   ring-amplifier bench gives the model its gain, and it had stood in for the
+   other half's Cs and Cbp with one 1.7 pF cap_cmim. That capacitor lacks the
+   perimeter capacitance of nine smaller ones and the 30 fF bottom-plate wire
+   load, so in phase 2 the bottom-plate short moved the half's plate by a
+   smaller share of the input. The bench now places a second capnet with its
+   summing node held at mid-supply, and the same model run agrees within
+   0.18 mV.
+
+Slewing ends well before the exponential's own slope
+   The first model changed from slewing to the exponential where the two
+   slopes meet, at the slew rate times the time constant. For the ring
+   amplifier that is 3.9 V at tt, so the model never slewed and started a
+   full-scale step at a tenth of the measured rate. The main stage-3 pair
+   stops at its dead zone about 0.2 V to 0.8 V short of the target and the tap
+   pair takes over at a much lower rate, so the model now has its own linear
+   range, read from the block waveform where the slope last falls below half
+   its peak.
 
 Benches and scripts
 -------------------

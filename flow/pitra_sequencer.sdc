@@ -5,18 +5,39 @@ current_design pitra_sequencer
 # Clock at 40 MHz
 create_clock -name CLK -period 25 [get_ports CLK]
 
-# Gated clock behind the enable latch
-# Synthesis builds the AND as a NAND and an inverter, and AZ_HOLD is clocked
-# straight from the NAND. The clock is defined on the NAND output, inverted
-# and combinational, so that its latency never runs through the latch. Without
-# it OpenSTA takes the latch's GATE to Q arc into the clock path.
-set gate_enable [get_pins -of_objects [get_nets clock_enable_latched] -filter "direction == input"]
-if {[llength $gate_enable] != 1} {
-    error "clock gate: expected one gate on clock_enable_latched, found [llength $gate_enable]"
+# Clock behind the power-down gate
+# A latch that is transparent while CLK is low holds the AND gate's enable, as
+# for the gate below, so this clock too is defined on the gate's output.
+set wake_enable [get_pins -of_objects [get_nets wake_enable] -filter "direction == input"]
+if {[llength $wake_enable] != 1} {
+    error "power-down gate: expected one gate on wake_enable, found [llength $wake_enable]"
 }
-set gate_output [get_pins -of_objects [get_cells -of_objects $gate_enable] -filter "direction == output"]
-create_generated_clock -name gated_clock_n -combinational -invert \
-    -source [get_ports CLK] $gate_output
+set wake_output [get_pins -of_objects [get_cells -of_objects $wake_enable] -filter "direction == output"]
+create_generated_clock -name wake_clock -combinational -source [get_ports CLK] $wake_output
+
+# Gated clocks behind the enable latch
+# Synthesis builds an AND gate for the counters and a NAND gate for AZ_HOLD,
+# which is clocked on the falling edge. Each clock is defined on its gate's
+# output, combinational, so that its latency never runs through the latch.
+# Without that OpenSTA takes the latch's GATE to Q arc into the clock path.
+set gate_inputs [get_pins -of_objects [get_nets clock_enable_latched] -filter "direction == input"]
+if {[llength $gate_inputs] < 1 || [llength $gate_inputs] > 2} {
+    error "clock gate: expected one or two gates on clock_enable_latched, found [llength $gate_inputs]"
+}
+foreach gate_input $gate_inputs {
+    set gate [get_cells -of_objects $gate_input]
+    set gate_output [get_pins -of_objects $gate -filter "direction == output"]
+    set master [get_property $gate ref_name]
+    if {[string match sg13g2_nand2_* $master]} {
+        create_generated_clock -name gated_clock_n -combinational -invert \
+            -source $wake_output -master_clock wake_clock $gate_output
+    } elseif {[string match sg13g2_and2_* $master]} {
+        create_generated_clock -name gated_clock -combinational \
+            -source $wake_output -master_clock wake_clock $gate_output
+    } else {
+        error "clock gate: $master on clock_enable_latched is neither an AND nor a NAND gate"
+    }
+}
 
 # The enable latch is transparent while CLK is low. An enable that arrives
 # after the falling edge of CLK borrows time up to the rising edge, which

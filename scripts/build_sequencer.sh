@@ -1,10 +1,11 @@
 #!/bin/sh
-# Build the Pitra sequencer for ngspice
+# Pitra sequencer reset test
 
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 build="$root/build/sequencer"
+log="$build/sequencer_tb.log"
 
 # Check the tools
 for tool in iverilog vvp; do
@@ -15,19 +16,18 @@ for tool in iverilog vvp; do
 done
 
 mkdir -p "$build"
-
-# Compile the RTL for d_cosim
-echo "build_sequencer: compiling rtl/pitra_sequencer.sv"
-iverilog -g2012 -Wall -s pitra_sequencer -o "$build/pitra_sequencer.vvp" "$root/rtl/pitra_sequencer.sv"
+rm -f "$log"
 
 # Run the reset test
+# The log is kept only when the test passes, so make runs it again after a failure.
 echo "build_sequencer: running tests/blocks/sequencer_tb.sv"
 iverilog -g2012 -Wall -s sequencer_tb -o "$build/sequencer_tb.vvp" \
     "$root/rtl/pitra_sequencer.sv" "$root/tests/blocks/sequencer_tb.sv"
-(cd "$build" && vvp -n sequencer_tb.vvp) | tee "$build/sequencer_tb.log"
-if ! grep -q '^failures = 0$' "$build/sequencer_tb.log"; then
+(cd "$build" && vvp -n sequencer_tb.vvp) > "$log.partial"
+cat "$log.partial"
+if ! grep -q '^failures = 0$' "$log.partial"; then
     echo "build_sequencer: reset test failed" >&2
     exit 1
 fi
-
-echo "build_sequencer: built $build/pitra_sequencer.vvp"
+mv "$log.partial" "$log"
+echo "build_sequencer: reset test passed"

@@ -11,6 +11,14 @@ if ! /usr/bin/python3 -c "import pytest" 2>/dev/null; then
     apt-get install -y -qq python3-pytest >/dev/null
 fi
 
+# Install numpy and matplotlib, which the SNDR bench and the datasheet scripts use
+if ! /usr/bin/python3 -c "import numpy, matplotlib" 2>/dev/null; then
+    echo "setup: installing python3-numpy and python3-matplotlib"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq python3-numpy python3-matplotlib >/dev/null
+fi
+
 # Check the tools that the machine provides
 for tool in ngspice iverilog vvp signoff make magic; do
     if ! command -v "$tool" >/dev/null 2>&1; then

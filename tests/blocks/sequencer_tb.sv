@@ -61,8 +61,12 @@ module sequencer_tb;
     endtask
 
     // Record the rising-edge count at each output event after a release
-    task automatic run_wake_up(input string name, input int want_pwr_en, input int want_az_hold,
-                               input int want_ready, input int short_want_ready);
+    // Expect PWR_EN after the two synchroniser stages, then the hold and the settle count
+    task automatic run_wake_up(input string name);
+        int want_pwr_en = 2;
+        int want_az_hold = want_pwr_en + dut.HOLD_CYCLES;
+        int want_ready = want_az_hold + dut.SETTLE_CYCLES;
+        int short_want_ready = want_pwr_en + dut_short.HOLD_CYCLES + dut_short.SETTLE_CYCLES;
         int pwr_en_edges;
         int az_hold_edges;
         int ready_edges;
@@ -88,7 +92,7 @@ module sequencer_tb;
                 @(posedge SHORT_READY) short_ready_edges = rising_edges;
             end
         join_none
-        repeat (16) @(posedge CLK);
+        repeat (want_ready + 2) @(posedge CLK);
         disable fork;
 
         $display("%s: pwr_en_edges = %0d, az_hold_edges = %0d, ready_edges = %0d, short_ready_edges = %0d",
@@ -126,7 +130,7 @@ module sequencer_tb;
         // Release power-down between clock edges
         in_power_down = 1'b0;
         @(negedge CLK) #2 PD = 1'b0;
-        run_wake_up("release after reset", 2, 10, 14, 9);
+        run_wake_up("release after reset");
 
         // Request power-down asynchronously, away from any clock edge
         @(posedge CLK) #4 PD = 1'b1;
@@ -140,7 +144,7 @@ module sequencer_tb;
         // Release power-down in the amplify phase
         in_power_down = 1'b0;
         @(posedge CLK) #5 PD = 1'b0;
-        run_wake_up("release in amplify phase", 2, 10, 14, 9);
+        run_wake_up("release in amplify phase");
 
         // Pull reset mid-sequence, then release it with PD already low
         @(negedge CLK) #2 PD = 1'b1;
@@ -150,7 +154,7 @@ module sequencer_tb;
         #0.01 check_forced("0.01 ns after RST_N fell");
         repeat (2) @(posedge CLK);
         @(negedge CLK) #3 RST_N = 1'b1;
-        run_wake_up("reset released with PD low", 2, 10, 14, 9);
+        run_wake_up("reset released with PD low");
 
         // Reset from unknown inputs, released with PD low from the start
         RST_N = 1'bx;
@@ -160,7 +164,7 @@ module sequencer_tb;
         PD = 1'b0;
         #1 check_forced("in reset after unknown inputs");
         @(negedge CLK) #4 RST_N = 1'b1;
-        run_wake_up("reset after unknown inputs", 2, 10, 14, 9);
+        run_wake_up("reset after unknown inputs");
 
         $display("reset_unknown = %0d", reset_unknown);
         $display("failures = %0d", failures);

@@ -1,5 +1,6 @@
-* Pitra sequencer through d_cosim
-.include $ROOT/circuits/pitra.spice
+* Pitra sequencer in kit cells
+.include build/sequencer/pitra_sequencer_cells.spice
+.include circuits/pitra.spice
 
 * Stand-in core with gate loads
 .subckt pitra_core VINP VINN VOUTP VOUTN VCM CLK PWR_EN AZ_HOLD VDDA VSSA
@@ -41,18 +42,19 @@ Rpd pd_source pd 50
 Xdut vinp vinn voutp voutn vcm clk pd rst_n ready vdda vssa vddd vssd pitra
 Cready ready vssa 50f
 
-.save v(clk) v(pd) v(rst_n) v(ready) v(vddd) v(xdut.pwr_en) v(xdut.az_hold)
+.save v(clk) v(pd) v(rst_n) v(ready) v(vddd) v(xdut.pwr_en) v(xdut.az_hold) i(VDDD)
 
 .control
 set num_threads=1
-echo "sequencer_cosim: transient"
+option method=gear reltol=1e-4
+echo "sequencer_cells: transient"
 tran 50p 1850n
 
 * Take the logic threshold from the settled supply
 meas tran supply find v(vddd) at=1800n
 let half = supply / 2
 let period = 25n
-echo "sequencer_cosim: measuring at vddd $&supply V"
+echo "sequencer_cells: measuring at vddd $&supply V"
 
 * Hold through the supply ramp and reset
 meas tran ramp_pwr_en max v(xdut.pwr_en) from=0 to=395n
@@ -127,6 +129,20 @@ let reset_pwr_en_edges = floor((reset_pwr_en - reset_clk) / period) + 1
 let reset_az_hold_edges = floor((reset_az_hold - reset_clk) / period) + 1
 let reset_ready_edges = floor((reset_ready - reset_clk) / period) + 1
 
+* Time the buffered edges at the core
+let low = 0.1 * supply
+let high = 0.9 * supply
+meas tran pwr_en_10 when v(xdut.pwr_en)=$&low rise=1 td=400.1n
+meas tran pwr_en_90 when v(xdut.pwr_en)=$&high rise=1 td=400.1n
+meas tran az_hold_90 when v(xdut.az_hold)=$&high fall=1 td=400.1n
+meas tran az_hold_10 when v(xdut.az_hold)=$&low fall=1 td=400.1n
+let pwr_en_rise_ns = (pwr_en_90 - pwr_en_10) * 1e9
+let az_hold_fall_ns = (az_hold_10 - az_hold_90) * 1e9
+
+* Take the VDDD current in power-down, CLK running
+meas tran pd_vddd avg i(VDDD) from=830n to=1005n
+let pd_vddd_ua = -1e6 * pd_vddd
+
 * Compare with the expected sequence
 let failures = 0
 let failures = failures + (pwr_en_edges ne 2) + (az_hold_edges ne 10) + (ready_edges ne 14)
@@ -135,7 +151,10 @@ let failures = failures + (reset_pwr_en_edges ne 2) + (reset_az_hold_edges ne 10
 let failures = failures + (ramp_pwr_en_mv gt 50) + (ramp_ready_mv gt 50) + (ramp_az_hold_drop_mv gt 50)
 let failures = failures + (pd_pwr_en_mv gt 50) + (pd_ready_mv gt 50) + (pd_az_hold_drop_mv gt 50)
 let failures = failures + (rst_pwr_en_mv gt 50) + (rst_ready_mv gt 50) + (rst_az_hold_drop_mv gt 50)
-let failures = failures + (pd_response_ns gt 1) + (rst_response_ns gt 1)
+* Forced outputs and buffered edges must end well inside a 12.5 ns phase, so
+* 2 ns is allowed. The cells' asynchronous clear takes about 1.3 ns at ss_cold.
+let failures = failures + (pd_response_ns gt 2) + (rst_response_ns gt 2)
+let failures = failures + (pwr_en_rise_ns gt 2) + (az_hold_fall_ns gt 2)
 
 * Report the figures
 echo "pwr_en_edges = $&pwr_en_edges"
@@ -156,6 +175,9 @@ echo "rst_pwr_en_mv = $&rst_pwr_en_mv"
 echo "rst_ready_mv = $&rst_ready_mv"
 echo "rst_az_hold_drop_mv = $&rst_az_hold_drop_mv"
 echo "rst_response_ns = $&rst_response_ns"
+echo "pwr_en_rise_ns = $&pwr_en_rise_ns"
+echo "az_hold_fall_ns = $&az_hold_fall_ns"
+echo "pd_vddd_ua = $&pd_vddd_ua"
 echo "failures = $&failures"
 .endc
 

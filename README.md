@@ -10,7 +10,7 @@ Every block is transistors, and the whole stage amplifies a full-scale sequence 
             CLK   PD  RST_N                       READY
              |     |    |                           ^
              |   +-v----v---------------------------+--+
-             |   | wake-up sequencer (RTL, d_cosim)    |
+             |   | wake-up sequencer (kit cells)       |
              |   +----+---------------+----------------+
              |        | PWR_EN        | AZ_HOLD
              v        v               v
@@ -62,7 +62,7 @@ Figures come from `signoff run` on `signoff/pitra.toml` (schematic, estimated wi
 
 The plot shows the error from the final value of the two held full-scale steps of the settle bench at tt (schematic, sign-off run); the dashed lines are the 1 mV band and the red line the 10 ns limit. `make plots` draws it again from the last sign-off run with `scripts/plot_settle.py`.
 
-The power and power-down figures leave out the sequencer's own logic, which runs as RTL in Icarus through d_cosim; only the CMOS buffers on VDDD are transistors. The power figure counts the bench's CLK driver, which runs from VDDA. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
+In the wake-up, start-up, power and power-down benches the sequencer is the Yosys netlist of kit standard cells (`scripts/synth_sequencer.sh`), simulated with the kit's cell netlists, so its power and leakage are counted. No bench runs the RTL in ngspice through d_cosim any more. The power figure counts the bench's CLK driver, which runs from VDDA. The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the noise bench says.
 
 The project adds rows of its own:
 
@@ -89,8 +89,11 @@ The project needs these tools on the machine:
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | Every bench |
 | Magic with the kit's tech files | The core layout from `layout/core.tcl` |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | The sequencer's flow, `flow/run_flow.sh` |
-| Icarus Verilog with ngspice's `ivlng` | The sequencer in d_cosim and its reset test |
-| Python 3 with pytest | The measurement scripts and their tests |
+| Icarus Verilog 13 | The stage model, the converter model, the sequencer bench and reset test |
+| Yosys with the kit's standard-cell Liberty | The sequencer as kit cells for the transistor benches |
+| Python 3 with pytest, numpy and matplotlib | The measurement scripts and their tests, the SNDR spectrum, the datasheet plots |
+
+The stage model has real-valued ports (`input real`), which Icarus 13 simulates. Verilator 5 lints the model and the RTL, but it is a two-state simulator, so the reset test, which must fail on any unknown output, can't run there, and the model's delays would need `--timing`. ngspice's d_cosim passes digital ports only, so the model is never placed in a SPICE deck.
 
 ## Use
 
@@ -114,13 +117,14 @@ make test
 |---|---|
 | `circuits/` | One subcircuit a file: ringamp, dzbias, capnet, sampler, cmfb, bias, clkgen; the top levels pitra_core and pitra |
 | `rtl/` | The wake-up sequencer |
+| `model/` | The real-number model of the stage (`pitra_model.sv`) and the two-stage converter around it (`pipeline_sar.sv`) |
 | `flow/` | The sequencer's flow configuration, constraints and the script that runs and times it |
-| `benches/` | One deck a row, the bench fixture, and the measurement scripts `measure.py` and `noise.py` |
+| `benches/` | One deck a row, the bench fixture, the command benches (`model.sh`, `sndr.sh`, `seqbench.sh`) with their testbenches, and the measurement scripts `measure.py`, `noise.py`, `model.py` and `sndr.py` |
 | `layout/` | The Magic script that draws the core cells from the kit's device generators |
 | `review/` | The operating-point table, switch sweep, loop-gain table and crossing corners, with their results |
 | `signoff/` | The configurations (`pitra.toml` for the stage, `core.toml` for the drawn core), the copied lock, and `pending` |
 | `tests/` | Tests of the measurement scripts, block benches, planted faults in `tests/faults`, and test inputs in `tests/cases` |
-| `doc/` | The design review table, the design notes and the ring-amplifier bias plan |
+| `doc/` | The datasheet with its generated table and plots, the design review table, the design notes and the ring-amplifier bias plan |
 
 ## CPU time
 
