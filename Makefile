@@ -66,6 +66,7 @@ plots: layout
 	$(PYTHON) scripts/plot_settle.py build/signoff/pitra/spec/settle/tt/settle_wave.txt doc/settle_tt.png \
 	    "Full-scale settling, tt, schematic (settle bench)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cmfb.gds doc/cmfb_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 # The datasheet's table and curves, from the last sign-off runs (needs python3-matplotlib)
 datasheet:
@@ -81,9 +82,11 @@ clean:
 
 # Ring-amplifier core layout from the Magic script, and each drawn cell's schematic without its estimated wire loads
 .PHONY: layout
-layout: build/layout/cmfb.gds build/layout/cmfb.spice
+layout: build/layout/cmfb.gds build/layout/ringamp.gds build/layout/dzbias.gds \
+	build/layout/cmfb.spice build/layout/ringamp.spice build/layout/dzbias.spice
 
-build/layout/cmfb.gds: layout/core.tcl
+# One Magic run writes every cell
+build/layout/cmfb.gds build/layout/ringamp.gds build/layout/dzbias.gds build/layout/core.gds &: layout/core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
 

@@ -21,7 +21,16 @@ done
 
 # Gather the corner's models and cells beside the decks
 # Decks include them by relative name, because ngspice lowercases most lines.
-cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" > "$folder/model_cells.spice"
+# A cell that this configuration does not list comes from its schematic.
+cells="ringamp dzbias capnet sampler cmfb bias clkgen"
+{
+    cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+    for cell in $cells; do
+        if ! grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
+            cat "$root/circuits/$cell.spice"
+        fi
+    done
+} > "$folder/model_cells.spice"
 cp "$root/circuits/pitra_core.spice" "$root/benches/fixture.spice" "$folder/"
 
 # Write a deck: title, corner, cells, then the bench body without its includes
@@ -57,9 +66,18 @@ simulate "$folder" ringamp.sp
 write_deck benches/model_powerdown.sp "power-down current" "$folder/powerdown.sp"
 simulate "$folder" powerdown.sp
 
-# Noise by the noise bench's method
+# Noise by the noise bench's method, on the schematic
+# The noise row is specified on the schematic, and the noise deck reads
+# device capacitances by their schematic names, so this deck gets every
+# cell's schematic even where the configuration simulates a drawn one.
 mkdir -p "$folder/noise"
-cp "$folder/model_cells.spice" "$folder/pitra_core.spice" "$folder/fixture.spice" "$folder/noise/"
+{
+    cat "$SIGNOFF_HEADER"
+    for cell in $cells; do
+        cat "$root/circuits/$cell.spice"
+    done
+} > "$folder/noise/model_cells.spice"
+cp "$folder/pitra_core.spice" "$folder/fixture.spice" "$folder/noise/"
 write_deck benches/noise.sp "noise" "$folder/noise/noise.sp"
 simulate "$folder/noise" noise.sp
 if ! SIGNOFF_DIR="$folder/noise" python3 "$root/benches/noise.py" > "$folder/noise/post.log" 2>&1; then

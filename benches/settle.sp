@@ -1,6 +1,13 @@
 * Pitra settle bench: full- and quarter-scale steps from the opposite output
 
 .include circuits/pitra_core.spice
+.include circuits/ringamp.spice
+.include circuits/dzbias.spice
+.include circuits/capnet.spice
+.include circuits/sampler.spice
+.include circuits/cmfb.spice
+.include circuits/bias.spice
+.include circuits/clkgen.spice
 .include benches/fixture.spice
 
 * supplies and references

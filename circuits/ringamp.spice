@@ -32,7 +32,7 @@ XRDZ3 TN N2N VSSA rsil w=0.5u l=100u b=0
 * current added by the dead-zone bias; starved, so it adds no pull at the rails
 XMBP X2P DZBP VDDR VDDA sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMXP N2P N1 X2P VDDA sg13_lv_pmos w=0.45u l=0.3u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMXN N2N N1 X2N VSSA sg13_lv_nmos w=0.225u l=0.3u ad=0.0765p as=0.0765p pd=1.13u ps=1.13u
+XMXN N2N N1 X2N VSSA sg13_lv_nmos w=0.23u l=0.3u ad=0.0782p as=0.0782p pd=1.14u ps=1.14u
 XMBN X2N DZBN VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * pass gates to stage 3 in phase 2; the hold devices keep stage 3 off in phase 1

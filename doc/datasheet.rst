@@ -153,9 +153,11 @@ The table is generated from the last sign-off runs. The typical column is the
 tt corner (1.2 V, 27 C). The worst-corner column is the figure with the least
 margin to the specification's limit over every corner and sample that the row
 runs at, and names that corner. The netlist column says what was simulated.
-Every analog block is still simulated as its schematic with estimated wire
-loads, so every stage figure is a schematic figure. Only the common-mode
-feedback cell is drawn, and its own row comes from the extracted layout.
+The stage configuration simulates every block as its schematic with estimated
+wire loads. The ring amplifier, its dead-zone bias and the common-mode
+feedback are drawn, and the core configuration runs their block benches and
+the whole-stage settle and model benches with their extracted layout. Those
+rows end in "extracted".
 
 A status of "pending" means that the row is listed with its reason in the
 project's open items, ``signoff/pending``. "not built" means that the bench
@@ -173,14 +175,17 @@ Note the following about particular rows.
 * The input-referred noise is an estimate. ngspice has no periodic noise
   analysis, so the noise bench integrates .noise at held phase 1 and phase 2
   operating points and adds the next stage's kT/C.
-* The power and power-down figures leave out the sequencer's own logic, which
-  runs as RTL in Icarus. The power figure includes the bench's CLK driver.
+* In the wake-up, start-up, power and power-down benches the sequencer is its
+  synthesised netlist of kit standard cells, so its power and leakage are
+  counted. The power figure includes the bench's CLK driver.
+* The model and converter rows come from the real-number model in Icarus,
+  with its parameters taken from block simulations at the same corner.
 
 Curves
 ------
 
-Every curve is drawn by ``scripts/plot_datasheet.py`` from the |run|. The core
-is not drawn yet, so every curve of the stage is from its schematic.
+Every curve is drawn by ``scripts/plot_datasheet.py`` from the |run|, which
+simulates the stage's schematic.
 
 .. figure:: datasheet_settle.png
    :width: 600
@@ -213,18 +218,20 @@ is not drawn yet, so every curve of the stage is from its schematic.
    :width: 600
 
    Wake-up from the wake-up bench at tt (|wakeup_netlist|, with the sequencer
-   as RTL in the loop). The input alternates sign each cycle, so the sampled
+   as kit cells in the loop). The input alternates sign each cycle, so the sampled
    output alternates between plus and minus 0.4 V. The red line marks the
    sampling edge at which READY is first seen high, and the dashed line the
    20-cycle limit. The bench's figure is |wakeup_cycles| cycles.
 
-.. figure:: cmfb_layout.png
+.. figure:: core_layout.png
    :width: 600
 
-   The common-mode feedback cell as the layout script draws it (44 by 35 um),
-   the only drawn cell of the core so far, plotted by ``scripts/plot_layout.py``
-   from the GDS that ``make layout`` builds. It is DRC clean and matches its
-   schematic in LVS in the sign-off run of ``signoff/core.toml``. The ring
-   amplifier and its dead-zone bias are not drawn yet.
+   The drawn core as ``layout/core.tcl`` places it, plotted by
+   ``scripts/plot_layout.py`` from the GDS that ``make layout`` builds: two
+   ring-amplifier halves as instances of one cell in the same orientation,
+   the dead-zone bias between them and the common-mode feedback above. Each
+   cell is DRC clean and matches its schematic in LVS in the sign-off run of
+   ``signoff/core.toml``. The picture is not wired between the cells, and the
+   capacitor array and switches stay schematic.
 
 .. include:: datasheet_figures.rst

@@ -238,6 +238,40 @@ Crossing corners
    the 60 ps that its test allows. These stay listed in ``signoff/pending``
    with the corner work.
 
+Drawn core
+----------
+
+XMXN could not be drawn at 0.225 um
+   The kit's generators need finger widths in steps of 10 nm, and the starved
+   nMOS of stage 2 was 0.225 um wide. It is now 0.23 um in the schematic and
+   the layout, which keeps the starved pair near 2 to 1.
+
+The drawn ring amplifier carries seven times the estimated N1 load
+   The C-only extraction of the drawn ringamp gives 22 fF on N1 (16 fF of it
+   to the supplies), 12 fF on each end of the dead-zone resistor and 9 to
+   10 fF on each stage-3 gate, against the 3 fF estimates of the schematic and
+   none on the gates. With the extracted core the settle bench at tt gives
+   10.17 ns for full scale against 9.37 ns on the schematic (``signoff sim
+   signoff/core.toml settle --corner tt``). Putting the extracted figures on
+   the schematic as lumped loads to ground made it worse than the layout
+   itself (13.8 ns for the totals, 13.2 ns for the part to the supplies),
+   because much of N1's capacitance couples to nodes that move with it. The
+   schematic keeps its first estimates, and the settling and model rows on
+   the extracted core are judged in ``signoff/core.toml``. About 8.5 fF of N1
+   lies inside the generators' own devices, and the rest is the routing of N1
+   through all four channels of the cell; turning the stage-2 gates towards
+   the channels between the rows would shorten it.
+
+Sign-off holds one netlist per configuration
+   With a layout key on ringamp, dzbias and cmfb in ``signoff/pitra.toml``,
+   every bench of that configuration simulates their extraction, the noise
+   bench too. Its deck reads device capacitances by their schematic names,
+   which the extraction renumbers, and the noise row is specified on the
+   schematic, while a command bench that does not read the netlist it is given
+   is refused. The stage configuration therefore stays on the schematic, and
+   ``signoff/core.toml`` runs the settle and model benches on the extracted
+   core, with the specification's settling and model rows as project rows.
+
 Sequencer flow
 --------------
 

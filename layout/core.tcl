@@ -77,7 +77,7 @@ proc tracks {ports} {
         set xs [lsort -real $spans($net)]
         set y [dict get $track $net]
         wire metal3 0.3 [- [lindex $xs 0] 0.35] $y [+ [lindex $xs end] 0.35] $y
-        if {$net in $ports} {pin $net metal3 [- [lindex $xs 0] 0.25] $y}
+        if {$net in $ports} {pin [lindex [split $net .] end] metal3 [- [lindex $xs 0] 0.25] $y}
     }
     array unset spans
 }
@@ -96,6 +96,125 @@ proc mim {name x y side facing} {
     wire metal5 0.62 [+ $x 1.5] $cut [+ $x 1.5] $end
     via [+ $x 1.5] $end 4 5
     return [list [- $x 1.5] [+ $x 1.5] $end]
+}
+
+# Place a MOS of row n or p with its left edge at x, and run it to the row's two channels:
+# its diffusion strips, alternately on nets a and b from the left, to the inner channel and
+# its gate to the outer one. Returns the right edge.
+proc fet {row name x w l nf gate a b} {
+    global rows track
+    lassign [place $row $name $x $w $l $nf] centre pitch pad right
+    lassign [dict get $rows $row] y inner outer
+    set face [expr {$row eq "n" ? 1 : -1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip [+ $centre [* [- $k [/ $nf 2.0]] $pitch]]
+        set net [expr {$k % 2 ? $b : $a}]
+        wire metal2 0.2 $strip [+ $y [* $face 0.1]] $strip [dict get $track $inner.$net]
+        reach $inner.$net $strip 2
+
+        # Lengthen a narrow finger's contact metal to the minimum area
+        if {$w < 0.5} {
+            rect metal1 [- $strip 0.13] [+ $y [* $face 0.1]] [+ $strip 0.13] [+ $y [* $face 0.45]]
+        }
+    }
+    wire metal2 0.2 $centre $pad $centre [dict get $track $outer.$gate]
+    reach $outer.$gate $centre 2
+    return $right
+}
+
+# Place a dummy MOS with its gate and diffusion tied to the row's tap
+proc dummy {row name x w l nf} {
+    global rows
+    lassign [place $row $name $x $w $l $nf] centre pitch pad right
+    lassign [dict get $rows $row] y inner outer tap
+    set face [expr {$row eq "n" ? 1 : -1}]
+    set half [+ [* $nf $pitch 0.5] 0.1]
+    rect metal2 [- $centre $half] [- $pad [* $face 0.145]] [+ $centre $half] [+ $y [* $face 0.1]]
+    wire metal2 0.2 $centre $pad $centre $tap
+    via $centre $tap 1 2
+    return $right
+}
+
+# Place a MOS by its left edge, its gate contacts facing the outer channel, and join
+# the gates of its fingers. Returns its centre, strip pitch, gate contact row and right edge.
+proc place {row name x w l nf} {
+    global rows
+    set y [lindex [dict get $rows $row] 0]
+    set face [expr {$row eq "n" ? 1 : -1}]
+
+    # Narrow fingers get dog-bone contacts set further from the gate
+    set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+    set centre [expr {$x + $nf * $pitch / 2.0 + ($row eq "n" ? 0.15 : 0.46)}]
+    set p [expr {$row eq "p"}]
+
+    # The kit's generator puts the gate via too close to the diffusion vias of a short, narrow
+    # finger, so such a gate is contacted in metal1 only and given its own via further out.
+    # At 0.3 um and under, the diffusion contacts' metal1 also comes within 0.18 um of the
+    # gate contact's, so that contact is moved 0.05 um further out.
+    set options {}
+    set unvia [expr {$w < 0.58 && $l < 0.42}]
+    if {$unvia} {lappend options viagate 0}
+    if {$w <= 0.3} {lappend options gate_to_polycont 0.27}
+    device $name sg13_lv_${row}mos $centre $y w $w l $l nf $nf topc $p botc [- 1 $p] {*}$options
+    lassign [box values] x1 y1 x2 y2
+    set pad [expr {$p ? $y2 - 0.15 : $y1 + 0.15}]
+    if {$unvia} {
+        set stub [- $pad [* $face 0.45]]
+        wire metal1 0.2 $centre $pad $centre $stub
+        via $centre $stub 1 2
+        set pad $stub
+    }
+    if {$nf > 1} {
+        set half [+ [* [- $nf 1] $pitch 0.5] 0.1]
+        rect metal2 [- $centre $half] [- $pad 0.145] [+ $centre $half] [+ $pad 0.145]
+        rect metal1 [- $centre $half] [- $pad 0.105] [+ $centre $half] [+ $pad 0.105]
+    }
+    list $centre $pitch $pad $x2
+}
+
+# Join a net's tracks in several channels with a metal4 riser at x, reaching down or up to y if given
+proc riser {x keys {y ""}} {
+    global track
+    set ys [lmap key $keys {dict get $track $key}]
+    if {$y ne ""} {lappend ys $y}
+    wire metal4 0.3 $x [min {*}$ys] $x [max {*}$ys]
+    foreach key $keys {reach $key $x 4}
+}
+
+# Place count rsil unit bars side by side, centred at (x, y), with a dummy bar at each end,
+# and join them end to end in metal1, the first entering at the bottom. Every bar has the
+# same length and orientation, so resistors drawn from them match.
+# Returns the x of each bar, the y of the bottom and top contact rows and the dummies' x.
+proc bars {name x y count unit} {
+    set pitch 0.68
+    device $name rsil $x $y w 0.5 l $unit nx [+ $count 2] bar 0 guard 0
+    set bottom [- $y [/ $unit 2.0] 0.2]
+    set top [+ $y [/ $unit 2.0] 0.2]
+    set xs {}
+    for {set k -1} {$k <= $count} {incr k} {
+        lappend xs [+ $x [* [- $k [/ [- $count 1] 2.0]] $pitch]]
+    }
+    set dummies [list [lindex $xs 0] [lindex $xs end]]
+    set xs [lrange $xs 1 end-1]
+
+    # Join bar k to bar k + 1 at the top for even k, at the bottom for odd k
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set head [expr {$k % 2 ? $bottom : $top}]
+        rect metal1 [- [lindex $xs $k] 0.23] [- $head 0.105] [+ [lindex $xs $k+1] 0.23] [+ $head 0.105]
+    }
+
+    # Widen every contact row's metal2 to the minimum area
+    foreach head [list $bottom $top] {
+        foreach bar [concat $xs $dummies] {
+            rect metal2 [- $bar 0.18] [- $head 0.21] [+ $bar 0.18] [+ $head 0.21]
+        }
+    }
+
+    # Short each dummy's ends together along its length
+    foreach dummy $dummies {
+        wire metal2 0.2 $dummy $bottom $dummy $top
+    }
+    list $xs $bottom $top $dummies
 }
 
 # Common-mode feedback
@@ -192,10 +311,193 @@ proc cmfb {} {
     puts "cmfb: [llength [cellname list childinst cmfb]] instances, [box width] by [box height] um"
 }
 
+# Set the two device rows and give each net a track in every channel that it uses
+proc channels {ptap prow ntap layout} {
+    global rows track
+    set rows [list n [list 0.0 nsd ng $ptap] p [list $prow psd pg $ntap]]
+    set track {}
+    foreach {channel y step nets} $layout {
+        foreach net $nets {
+            dict set track $channel.$net $y
+            set y [+ $y $step]
+        }
+    }
+}
+
+# Tie the substrate to VSSA and the pMOS n-well to VDDA, up to each row's end
+proc ties {ptap ntap nend pend well} {
+    global track
+    tap psc -0.8 $nend $ptap
+    wire metal2 0.2 -0.8 $ptap -0.8 [dict get $track nsd.VSSA]
+    via -0.8 $ptap 1 2
+    reach nsd.VSSA -0.8 2
+    rect nwell 0 $well $pend [+ $ntap 0.55]
+    tap nsc 0.5 [- $pend 0.5] $ntap
+    pin VDDA metal1 0.5 $ntap
+}
+
+# Ring amplifier half
+proc ringamp {} {
+    global rows track
+    load ringamp
+    set ptap -3.85
+    set prow 20.5
+    set ntap 25.85
+    channels $ptap $prow $ntap {
+        ng  -4.6 -0.6 {N1 IN TRIM AZ DZBN EN ENB G3N TN}
+        nsd  3.9  0.6 {VSSA N1 IN N2N X2N S4N OUT G3N G3P N2P}
+        psd 15.3 -0.6 {VDDR N1 IN N2P X2P S4P OUT G3P G3N N2N}
+        pg  26.7  0.6 {N1 IN AZB DZBP ENB EN G3P TP}
+    }
+
+    # Place both rows. Stages 1 and 2 sit between dummies of their neighbours' size, so that
+    # none of their devices ends a row or lies near the n-well's edge.
+    set nmos {
+        XMAZN 1.2  0.5  1 AZ   IN   N1
+        XDN1  0.9  0.5  1 -    -    -
+        XMLN  0.9  0.5  1 N1   VSSA N1
+        XM1N  6.0  0.3  1 IN   N1   VSSA
+        XMTR  6.0  0.3  1 TRIM VSSA N1
+        XM2N  4.5  0.3  1 N1   N2N  VSSA
+        XDN2  4.5  0.3  1 -    -    -
+        XMXN  0.23 0.3  1 N1   N2N  X2N
+        XMBN  1.5  0.13 1 DZBN X2N  VSSA
+        XMPNN 0.5  0.13 1 EN   N2N  G3N
+        XMHN  0.3  0.13 1 ENB  G3N  VSSA
+        XM3N  0.5  0.13 1 G3N  VSSA OUT
+        XM4N  0.29 0.13 1 TN   OUT  S4N
+        XMS4N 0.5  0.13 1 EN   S4N  VSSA
+        XMPPN 0.5  0.13 1 EN   G3P  N2P
+    }
+    set pmos {
+        XMAZP 2.4  0.5  1 AZB  IN   N1
+        XDP1  2.25 0.5  1 -    -    -
+        XMLP  2.25 0.5  1 N1   VDDR N1
+        XM1P  7.5  0.3  2 IN   VDDR N1
+        XM2P  9.0  0.3  1 N1   N2P  VDDR
+        XDP2  9.0  0.3  1 -    -    -
+        XMXP  0.45 0.3  1 N1   N2P  X2P
+        XMBP  4.0  0.13 1 DZBP X2P  VDDR
+        XMPPP 1.0  0.13 1 ENB  N2P  G3P
+        XMHP  0.5  0.13 1 EN   G3P  VDDR
+        XM3P  1.33 0.13 1 G3P  VDDR OUT
+        XM4P  0.58 0.13 1 TP   OUT  S4P
+        XMS4P 1.0  0.13 1 ENB  S4P  VDDR
+        XMPNP 1.0  0.13 1 ENB  G3N  N2N
+    }
+    foreach row {n p} devices [list $nmos $pmos] gap {0.5 0.2} {
+        set x 0.0
+        foreach {name w l nf gate a b} $devices {
+            if {$gate eq "-"} {
+                set right [dummy $row $name $x $w $l $nf]
+            } else {
+                set right [fet $row $name $x $w $l $nf $gate $a $b]
+            }
+            set x [+ $right $gap]
+        }
+        set end($row) $right
+    }
+
+    ties $ptap $ntap $end(n) $end(p) [- $prow 4.905]
+
+    # Draw the dead-zone resistor as 4, 8 and 4 units, its taps and ends on the bottom row
+    set right [max $end(n) $end(p)]
+    lassign [bars XRDZ [+ $right 7.5] 15.9 16 25] xs bottom top dummies
+    foreach {bar keys} {0 {nsd.N2P psd.N2P} 3 pg.TP 12 ng.TN 15 {nsd.N2N psd.N2N}} {
+        set x [lindex $xs $bar]
+        via $x $bottom 2 4
+        riser $x $keys $bottom
+    }
+    foreach x $dummies {reach nsd.VSSA $x 2}
+
+    # Join the nets that use more than one channel
+    foreach {x keys} {
+         4.0 {ng.IN nsd.IN psd.IN pg.IN}
+         6.5 {ng.N1 nsd.N1 psd.N1 pg.N1}
+        15.6 {ng.ENB pg.ENB}
+        16.8 {ng.EN pg.EN}
+        17.8 {ng.G3N nsd.G3N psd.G3N}
+        19.0 {nsd.OUT psd.OUT}
+        20.2 {nsd.G3P psd.G3P pg.G3P}
+    } {
+        riser $x $keys
+    }
+
+    tracks {ng.IN nsd.OUT ng.TRIM pg.DZBP ng.DZBN ng.AZ pg.AZB ng.EN ng.ENB psd.VDDR nsd.VSSA}
+    select top cell
+    puts "ringamp: [llength [cellname list childinst ringamp]] instances, [box width] by [box height] um"
+}
+
+# Dead-zone bias
+proc dzbias {} {
+    global rows track
+    load dzbias
+    set ptap -2.85
+    set prow 9.6
+    set ntap 13.1
+    channels $ptap $prow $ntap {
+        ng  -3.6 -0.6 {DZBN PWR_EN}
+        nsd  2.9  0.6 {VSSA DZBN DZBP}
+        psd  5.9 -0.6 {VDDR DZBP DZBN}
+        pg  13.9  0.6 {DZBP VSSA}
+    }
+
+    # Place the stage-3 replicas and the long minimum-current devices
+    set right(n) [fet n XMRN 0.0 4.0 0.13 1 DZBN DZBN VSSA]
+    set right(n) [fet n XMMN [+ $right(n) 0.5] 0.15 4.0 1 PWR_EN DZBP VSSA]
+    set right(p) [fet p XMRP 0.0 5.35 0.13 2 DZBP VDDR DZBP]
+    set right(p) [fet p XMMP [+ $right(p) 0.2] 0.3 4.0 1 VSSA DZBN VDDR]
+
+    ties $ptap $ntap $right(n) $right(p) [- $prow 3.08]
+
+    # Draw the replica resistor from the dead-zone resistor's unit bars, both ends on the bottom row
+    lassign [bars XRREP [+ [max $right(n) $right(p)] 11.6] 14.9 28 25] xs bottom top dummies
+    foreach {bar keys} {0 {nsd.DZBP psd.DZBP pg.DZBP} 27 {ng.DZBN nsd.DZBN psd.DZBN}} {
+        set x [lindex $xs $bar]
+        via $x $bottom 2 4
+        riser $x $keys $bottom
+    }
+    foreach x $dummies {reach nsd.VSSA $x 2}
+
+    # Place the two holding capacitors above the devices, tabs facing down
+    foreach {name x bottom top} {XCDP -10.0 pg.DZBP psd.VDDR XCDN 1.5 {pg.VSSA nsd.VSSA} psd.DZBN} {
+        lassign [mim $name $x 17.8 10.0 -1] xbottom xtop end
+        riser $xbottom $bottom $end
+        riser $xtop $top $end
+    }
+
+    tracks {pg.DZBP ng.DZBN ng.PWR_EN psd.VDDR nsd.VSSA}
+    select top cell
+    puts "dzbias: [llength [cellname list childinst dzbias]] instances, [box width] by [box height] um"
+}
+
+# Core floorplan for a picture only: both ring-amplifier halves in one orientation, the
+# dead-zone bias between them and the common-mode feedback above, with no wiring between them
+proc core {} {
+    load core
+    set x 0.0
+    foreach {name cell} {Xrap ringamp Xdz dzbias Xran ringamp} {
+        box values ${x}um 0um ${x}um 0um
+        getcell $cell child ll
+        identify $name
+        set x [+ $x [box width] 4.0]
+    }
+    set middle [/ [- $x 4.0] 2.0]
+    load cmfb
+    select top cell
+    set width [box width]
+    load core
+    box values [- $middle [/ $width 2.0]]um 45um [- $middle [/ $width 2.0]]um 45um
+    getcell cmfb child ll
+    identify Xcm
+    select top cell
+    puts "core: [box width] by [box height] um"
+}
+
 # Draw each cell and write it with the generator cells under it
 set output build/layout
 file mkdir $output
-foreach cell {cmfb} {
+foreach cell {cmfb ringamp dzbias core} {
     puts "core: drawing $cell"
 
     # Exit non-zero on an error, since Magic itself would quit with 0

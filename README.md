@@ -71,13 +71,27 @@ The project adds rows of its own:
 | `output_common_mode` | function | The output common mode lies at most 30 mV from VCM at every sampling edge, which keeps each output inside the 0.35 V to 0.85 V swing for which stage 3 and the next-stage switch are sized. |
 | `stage2_current_cold` | optable | At ss_cold each half of stage 2 carries at least 20 uA, enough to slew the stage-3 gates (about 20 fF) by 0.3 V in 0.3 ns. |
 | `ringamp_lock` | ringamp | One ring-amplifier half in closed loop with its capacitors, the real sampler and a next-stage load leaves at most 1 mV of ripple (in the differential scale of the stage) over the last 5 ns of a held amplify phase, for each of 20 mismatch samples at ss_cold and at ff_hot. |
+| `model_cap_ratio` | model | Cs over Cf of one half, from the capacitor-network simulation that sets the model's gain, lies within 1 % of 8 (tt). |
 | `cmfb_sensing` | cmfb (core) | On the drawn cmfb, TRIM against VCMB differs by at most 30 mV from the output common mode against VCM at the end of every amplify phase. |
+| `ringamp_ripple` | ringamp (core) | The drawn ring-amplifier half locks in its block bench, with at most 1 mV of ripple at the end of a held amplify phase. |
+| `dzbias_startup` | dzbias (core) | Both lines of the drawn dead-zone bias come within 1 % of final at most 100 ns after power-down is released, half of the auto-zero hold that follows. |
+| `settle_full_scale_extracted`, `settle_quarter_scale_extracted`, `model_agreement_extracted` | settle, model (core) | The specification's settling and model rows on the whole stage with the extracted ringamp, dzbias and cmfb. |
 
-![cmfb layout](doc/cmfb_layout.png)
+![core layout](doc/core_layout.png)
 
-The common-mode feedback cell as `layout/core.tcl` draws it (44 by 35 um): the refresh capacitor pair below, the transmission gates with a dummy at each row end in the middle, and the sense capacitor pair above, each pair between two dummies. `make plots` draws it again from the built GDS with `scripts/plot_layout.py`.
+The core as `layout/core.tcl` draws it: the two ring-amplifier halves, instances of one cell in the same orientation (40 by 41 um each), the dead-zone bias between them (45 by 33 um) and the common-mode feedback above (44 by 35 um). Every dead-zone and replica resistor is a row of 25 um rsil unit bars of one orientation, with a shorted dummy bar at each end, and the stage-1 and stage-2 devices sit between dummies. The three cells are DRC clean and match their schematics in LVS in `signoff/core.toml`; the picture is not wired between the cells. `make plots` draws it again from the built GDS with `scripts/plot_layout.py`.
 
-Two planted faults are checked by sign-off. A dead-zone resistor at a tenth of its length (`tests/faults/dz_resistor_tenth.patch`) makes the common mode oscillate at tt, which the typical function row catches. A refresh switch of cmfb wired to the wrong phase bus in the layout script (`tests/faults/cmfb_gate_wrong_phase.patch`) is caught by LVS.
+Sign-off gives every bench of a configuration the same netlist of a cell, and the noise row is specified on the schematic, whose deck reads device capacitances by their schematic names. The stage configuration `signoff/pitra.toml` therefore simulates every cell as its schematic with estimated wire loads, and `signoff/core.toml` runs the settle and model benches on the extracted core (listed as a `tool:` item in `signoff/pending`).
+
+Five planted faults are checked by sign-off:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `dz_resistor_tenth.patch` | the dead-zone resistor at a tenth of its length | `function_typical`, from a common-mode oscillation at tt |
+| `cs_unit_shorted.patch` | one Cs unit wired to the summing node on both plates | `model_cap_ratio` (ratio 7) |
+| `ready_early.patch` | the sequencer's settle count one short, so READY rises a cycle early | `sequencer_bench` |
+| `cmfb_gate_wrong_phase.patch` | a cmfb refresh switch on the wrong phase bus in the layout script | LVS (core) |
+| `dzbias_replica_short.patch` | the replica resistor of dzbias tapped two unit bars short in the layout script | LVS (core) |
 
 ## Tools
 
@@ -109,7 +123,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners with a 5 % derate (about 2 minutes; sign-off runs the same script as its `flow` bench). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners with a 5 % derate (about 2 minutes; sign-off runs the same script as its `flow` bench). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle. `make datasheet` writes the datasheet's electrical table and curves from the last sign-off runs.
 
 ## Files
 
@@ -120,7 +134,7 @@ make test
 | `model/` | The real-number model of the stage (`pitra_model.sv`) and the two-stage converter around it (`pipeline_sar.sv`) |
 | `flow/` | The sequencer's flow configuration, constraints and the script that runs and times it |
 | `benches/` | One deck a row, the bench fixture, the command benches (`model.sh`, `sndr.sh`, `seqbench.sh`) with their testbenches, and the measurement scripts `measure.py`, `noise.py`, `model.py` and `sndr.py` |
-| `layout/` | The Magic script that draws the core cells from the kit's device generators |
+| `layout/` | The Magic script that draws ringamp, dzbias and cmfb from the kit's device generators |
 | `review/` | The operating-point table, switch sweep, loop-gain table and crossing corners, with their results |
 | `signoff/` | The configurations (`pitra.toml` for the stage, `core.toml` for the drawn core), the copied lock, and `pending` |
 | `tests/` | Tests of the measurement scripts, block benches, planted faults in `tests/faults`, and test inputs in `tests/cases` |
