@@ -2,7 +2,7 @@
 
 Pitra is the residue amplifier between the two stages of a 40 MS/s pipelined-SAR ADC for an industrial motor-control chip. It amplifies the residue by exactly 8 and settles to 1 mV in 10 ns. It is a pseudo-differential switched-capacitor stage around two self-biased ring amplifiers, in IHP SG13G2 with sg13_lv MOS, rsil resistors and cap_cmim capacitors. It runs from 1.08 V to 1.32 V over a junction range of -40 C to 125 C, and it wakes up from power-down in a defined number of clock cycles.
 
-Every block is transistors, and the whole stage amplifies a full-scale sequence at the typical corner. The slow and fast corners are still open, and of the ring-amplifier core only the common-mode feedback cell is drawn so far. The table below shows where each row stands, and `doc/ringamp_bias.rst` with `doc/design_notes.rst` shows what was tried at the corners.
+Every block is transistors, the ring amplifier, its dead-zone bias and the common-mode feedback are drawn, and a real-number model of the stage and a self-checking sequencer bench come with it. The whole stage amplifies a full-scale sequence at the typical corner, but the slow and fast corners are still open. The table below shows where each row stands, `doc/datasheet.rst` is the user guide, and `doc/ringamp_bias.rst` with `doc/design_notes.rst` shows what was tried at the corners.
 
 ## Block diagram
 
@@ -30,33 +30,43 @@ Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. 
 
 ## Results
 
-Figures come from `signoff run` on `signoff/pitra.toml` (schematic, estimated wire loads, junction areas on every MOS) and on `signoff/core.toml` (the drawn cmfb, extracted). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the corners that the row runs at. "missed" rows stand in `signoff/pending` with their figure and reason; "not built" rows have no bench yet.
+Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as its schematic, with estimated wire loads and junction areas on every MOS) and on `signoff/core.toml` (the drawn ringamp, dzbias and cmfb from their C-only extraction, the other cells as schematics), in the clean-clone CI run. The typical column is the tt corner (1.2 V, 27 C), and the worst column names the corner with the least margin. The "model and ..." rows compare the real-number model with the netlist named. Rows marked pending stand in `signoff/pending` with their reason. `doc/datasheet.rst` holds the same table with each row's description, and `make datasheet` writes it again from the last runs.
 
-| Row | Limit | Typical | Worst corner | Netlist | Status |
+| Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Full-scale settling to 1 mV | at most 10 ns | 9.37 ns | 39.5 ns, ff_hot (no settling within the 40 ns phase) | schematic | missed |
-| Quarter-scale settling to 1 mV | at most 10 ns | 8.95 ns | 39.5 ns, ss_cold | schematic | missed |
-| Settling for 60 MS/s (stretch) | at most 6.5 ns | 9.37 ns | tt only | schematic | missed |
-| Gain error, untrimmed | within 1 % | -0.40 % | -32.6 %, ff_hot | schematic | missed |
-| Gain error with mismatch (20 samples, mean and 3 sigma) | within 1 % | -0.81 to -0.10 % | -35.3 %, ff_hot | schematic | missed |
-| Input-referred noise at 125 C (estimate) | at most 200 uV | 108 uV | 115 uV, ff_hot | schematic | met |
-| Power at 40 MS/s | at most 1 mW | 0.925 mW | tt only | schematic | met |
-| Power-down current | at most 5 uA | ff_hot only | 2.93 uA, ff_hot | schematic | met |
-| Wake-up to READY and settled output | at most 20 cycles | 15 | 41, ss_hot and ff_hot; no value at ss_cold | schematic | missed |
-| Model agreement | at most 2 mV | | | model | not built |
-| Two-stage converter SNDR (stretch) | at least 60 dB | | | model | not built |
-| Function, 12 samples, typical | at most 6 mV | 1.94 mV | tt only | schematic | met |
-| Function, 12 samples, every corner | at most 6 mV | 1.94 mV | 144 mV, ff_hot | schematic | missed |
-| Stability, ripple at the end of 40 ns | at most 1 mV | 0.001 mV | 300 mV, ss_cold | schematic | missed |
-| Start-up from a supply ramp | at most 20 cycles | 15 | 41, ss_hot, ss_cold and ff_hot | schematic | missed |
-| Output common mode (project row) | at most 30 mV | 4.1 mV | 69 mV, ss_cold | schematic | missed |
-| Stage-2 current at ss_cold (project row) | at least 20 uA | ss_cold only | 32.7 uA, ss_cold | schematic | met |
-| Ring-amplifier half locks with mismatch (project row, 20 samples) | at most 1 mV | ss_cold and ff_hot only | 5.2 mV, ff_hot | schematic | missed |
-| Common-mode sensing of cmfb (project row) | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed |
-| cmfb DRC and LVS | clean, matched | clean, matched | | layout | met |
-| Sequencer bench and reset test | 0 failures, 0 unknown | | | RTL | not built |
-| Flow setup and hold slack, slow and fast corners | no negative slack | 6.10 ns setup, 0.079 ns hold (worst of both corners) | | routed gates | met |
-| Flow derate and routing | 5 %, 0 violations | 5 %, 0 | | routed gates | met |
+| `settle_full_scale` | at most 10 ns | 9.37 ns | 39.5 ns, ff_hot | schematic | missed, pending |
+| `settle_quarter_scale` | at most 10 ns | 8.95 ns | 39.5 ns, ss_cold | schematic | missed, pending |
+| `settle_60msps` (stretch) | at most 6.5 ns | 9.37 ns | tt only | schematic | missed (stretch), pending |
+| `gain_error` | -1 to 1 % | -0.401 % | -32.6 %, ff_hot | schematic | missed, pending |
+| `gain_error_mismatch` | -1 to 1 %, mean ± 3 sigma of 20 samples | -0.81 to -0.103 % | -35.3 %, ff_hot, 3sigma of 20 samples; no value at ss_cold sample 3 | schematic | no value, pending |
+| `input_noise` | at most 200 uV | 108 uV at temp=125 | 115 uV, ff_hot temp=125 | schematic, estimate | met |
+| `power` | at most 1 mW | 0.929 mW | tt only | schematic | met |
+| `powerdown_current` | at most 5 uA | not run at tt | 5.08 uA, ff_hot | schematic | missed, pending |
+| `wakeup` | at most 20 cycles | 15 cycles | 41 cycles, ss_hot; no value at ss_cold | schematic | no value, pending |
+| `model_agreement` | at most 2 mV | 0.142 mV | 11.9 mV, ff_hot | model and schematic | missed, pending |
+| `pipeline_sndr` (stretch) | at least 60 dB | 64.2 dB | tt only | model and schematic | met (stretch) |
+| `function_typical` | at most 6 mV | 1.94 mV | tt only | schematic | met |
+| `function` | at most 6 mV | 1.94 mV | 144 mV, ff_hot | schematic | missed, pending |
+| `stability` | at most 1 mV | 0.000852 mV | 300 mV, ss_cold | schematic | missed, pending |
+| `startup` | at most 20 cycles | 15 cycles | 41 cycles, ss_hot | schematic | missed, pending |
+| `sequencer_bench` | at most 0 failures | 0 failures | tt only | RTL | met |
+| `sequencer_reset` | at most 0 outputs | 0 outputs | tt only | RTL | met |
+| `flow_setup_slack` | at least 0 ns | 5.7 ns | tt only | routed gates | met |
+| `flow_hold_slack` | at least 0 ns | 0.117 ns | tt only | routed gates | met |
+| `flow_derate` | at least 5 % | 5 % | tt only | routed gates | met |
+| `flow_route_violations` | at most 0 violations | 0 violations | tt only | routed gates | met |
+| `output_common_mode` | at most 30 mV | 4.13 mV | 69 mV, ss_cold | schematic | missed, pending |
+| `stage2_current_cold` | at least 20 uA | not run at tt | 32.7 uA, ss_cold | schematic | met |
+| `ringamp_lock` | at most 1 mV, every one of 20 samples | not run at tt | 5.23 mV, ff_hot sample 7 | schematic | missed, pending |
+| `model_cap_ratio` | 7.92 to 8.08 ratio | 8 ratio | tt only | model and schematic | met |
+| `cmfb_sensing` | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed, pending |
+| `ringamp_ripple` | at most 1 mV | 0.00406 mV | 12.2 mV, ss_cold | extracted | missed, pending |
+| `dzbias_startup` | at most 100 ns | 35.4 ns | 63.2 ns, ss_hot | extracted | met |
+| `settle_full_scale_extracted` | at most 10 ns | 10.2 ns | 39.5 ns, ff_hot | extracted | missed, pending |
+| `settle_quarter_scale_extracted` | at most 10 ns | 10.1 ns | 39.5 ns, ss_cold | extracted | missed, pending |
+| `model_agreement_extracted` | at most 2 mV | 0.23 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
+
+Every cell passes DRC with the kit's KLayout deck and matches its schematic in LVS (ringamp 28 devices, dzbias 7, cmfb 22).
 
 ![Full-scale settling at tt](doc/settle_tt.png)
 
@@ -142,21 +152,19 @@ make test
 
 ## CPU time
 
-At ss_cold the whole stage costs 5.9 s of CPU per simulated clock cycle: the function bench runs 16 cycles in 94 s of ngspice analysis time (sign-off run on the schematic, one thread). The CI budget of the architecture assumes 4 s a cycle; the ring amplifier's limit cycle at ss_cold keeps the time step short there, and the transistor driver of the next-stage load switches adds its edges to every cycle. `make cpu` repeats the measurement.
-
-The whole sign-off run of `signoff/pitra.toml` took about 6,600 CPU seconds, and `.ci/run` took 17 minutes on 8 cores in a clean clone:
+The clean-clone CI run took 40.8 minutes on 8 cores (262 CPU minutes), against the 30 minutes that the specification aims at, which `signoff/pending` lists. The ngspice analysis time of the stage configuration's deck benches, summed over corners and samples:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| function | 5 | 404 |
-| gain (with 100 mismatch samples) | 105 | 2,172 |
-| noise | 3 | 13 |
-| pdcurrent | 1 | 88 |
-| power | 1 | 64 |
-| ringamp (40 mismatch samples) | 40 | 1,123 |
-| settle | 5 | 223 |
-| stability | 5 | 173 |
-| startup | 5 | 1,100 |
-| wakeup | 5 | 1,267 |
+| function | 5 | 428 |
+| gain (with 100 mismatch samples) | 105 | 2,385 |
+| noise | 3 | 16 |
+| pdcurrent | 1 | 335 |
+| power | 1 | 474 |
+| ringamp (40 mismatch samples) | 40 | 1,037 |
+| settle | 5 | 238 |
+| stability | 5 | 182 |
+| startup | 5 | 3,585 |
+| wakeup | 5 | 3,891 |
 
-CI prints this table for every run (`scripts/bench_times.py`). The core configuration adds about a minute and a half for the cmfb bench, DRC, LVS and its fault.
+The wake-up and start-up benches carry the sequencer as about 500 transistors of kit cells and take 660 to 910 s a corner. The command benches (model at every corner, sndr, seqbench, flow) are not in the table. In that run the stage configuration spent 32.5 minutes on its rows and 1.5 minutes on its three faults, and the core configuration 6.5 minutes on DRC, LVS, its benches and its two faults. CI prints the table for every run (`scripts/bench_times.py`), and `make cpu` measures the CPU time per simulated clock cycle.
