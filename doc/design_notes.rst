@@ -246,6 +246,15 @@ XMXN could not be drawn at 0.225 um
    nMOS of stage 2 was 0.225 um wide. It is now 0.23 um in the schematic and
    the layout, which keeps the starved pair near 2 to 1.
 
+The kit's MOS generator draws narrow short fingers that fail DRC
+   For fingers under 0.58 um with L under 0.42 um, the generator places the
+   gate via too close to the diffusion vias, and at 0.3 um and under the
+   diffusion contacts' metal1 comes too close to the gate contact. Such gates
+   are contacted in metal1 only, with their own via further out, narrow
+   fingers get extra metal1 for the minimum area, the two gates of an nf=2
+   device are joined in metal1 as well as metal2, and every rsil contact's
+   metal2 is widened to the minimum area (``layout/core.tcl``).
+
 The drawn ring amplifier carries seven times the estimated N1 load
    The C-only extraction of the drawn ringamp gives 22 fF on N1 (16 fF of it
    to the supplies), 12 fF on each end of the dead-zone resistor and 9 to
