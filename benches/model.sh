@@ -97,7 +97,7 @@ fi
 overrides=$(grep -v '^SAMPLED_NOISE_RMS_V=' "$folder/model_params.txt" | sed 's/^/-Pmodel_step./' | tr '\n' ' ')
 echo "model: compiling the model with the parameters of this corner"
 # shellcheck disable=SC2086
-iverilog -g2012 -Wall -s model_step -o "$folder/model_step.vvp" $overrides \
+iverilog -g2012 -Wall -I "$root/model" -s model_step -o "$folder/model_step.vvp" $overrides \
     -Pmodel_step.VDD="$SIGNOFF_VDD" \
     "$root/rtl/pitra_sequencer.sv" "$root/model/pitra_model.sv" "$root/benches/model_step.sv"
 (cd "$folder" && vvp -n model_step.vvp) > "$folder/model.log"

@@ -3,16 +3,8 @@
 `timescale 1ns/1ps
 
 module model_step #(
-    parameter real CAP_RATIO = 8.0,
-    parameter real LOOP_GAIN_ERROR = 0.0,
-    parameter real DEAD_ZONE_RESIDUE_V = 0.0,
-    parameter real PHASE2_DELAY_NS = 0.7,
-    parameter real SLEW_RATE_V_PER_NS = 1.5,
-    parameter real LINEAR_RANGE_V = 0.2,
-    parameter real TIME_CONSTANT_NS = 2.0,
-    parameter real SAMPLED_NOISE_RMS_V = 0.0,
-    parameter real SUPPLY_CURRENT_A = 0.0,
-    parameter real POWERDOWN_CURRENT_A = 0.0,
+`include "pitra_model_parameters.svh"
+    ,
     parameter real VDD = 1.2
 );
 
@@ -32,12 +24,7 @@ module model_step #(
     int   held = 0;
 
     pitra_model #(
-        .CAP_RATIO(CAP_RATIO), .LOOP_GAIN_ERROR(LOOP_GAIN_ERROR),
-        .DEAD_ZONE_RESIDUE_V(DEAD_ZONE_RESIDUE_V), .PHASE2_DELAY_NS(PHASE2_DELAY_NS),
-        .SLEW_RATE_V_PER_NS(SLEW_RATE_V_PER_NS), .LINEAR_RANGE_V(LINEAR_RANGE_V),
-        .TIME_CONSTANT_NS(TIME_CONSTANT_NS),
-        .SAMPLED_NOISE_RMS_V(SAMPLED_NOISE_RMS_V), .SUPPLY_CURRENT_A(SUPPLY_CURRENT_A),
-        .POWERDOWN_CURRENT_A(POWERDOWN_CURRENT_A)
+`include "pitra_model_overrides.svh"
     ) dut (
         .VINP(vinp), .VINN(vinn), .VCM(vcm), .CLK(clk), .PD(pd), .RST_N(rst_n),
         .VOUTP(voutp), .VOUTN(voutn), .READY(ready), .SUPPLY_CURRENT(supply_current)

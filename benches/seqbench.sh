@@ -23,7 +23,7 @@ rm -f "$work/seqbench.vvp" "$work/seqbench.log" "$work/seqbench.status"
 
 # Compile the RTL, the stage model and the bench
 echo "seqbench: compiling into $work"
-iverilog -g2012 -Wall -s seqbench -o "$work/seqbench.vvp" \
+iverilog -g2012 -Wall -I "$root/model" -s seqbench -o "$work/seqbench.vvp" \
     "$root/rtl/pitra_sequencer.sv" "$root/model/pitra_model.sv" "$root/benches/seqbench.sv" \
     || fail "compile failed"
 

@@ -50,7 +50,7 @@ run() {
     done
     echo "sndr: compiling the $name converter"
     # shellcheck disable=SC2086
-    iverilog -g2012 -Wall -s sndr_bench -o "$folder/sndr_$name.vvp" $overrides \
+    iverilog -g2012 -Wall -I "$root/model" -s sndr_bench -o "$folder/sndr_$name.vvp" $overrides \
         -Psndr_bench.VDD="$SIGNOFF_VDD" -Psndr_bench.TIME_STEP_NS="$step_ns" \
         -Psndr_bench.SAMPLES="$samples" -Psndr_bench.SIGNAL_CYCLES="$signal_cycles" \
         "$root/rtl/pitra_sequencer.sv" "$root/model/pitra_model.sv" \

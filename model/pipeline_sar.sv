@@ -12,19 +12,7 @@ module pipeline_sar #(
     parameter real BIT_TIME_NS = 1.5,
 
     // stage
-    parameter real CAP_RATIO = 8.0,
-    parameter real LOOP_GAIN_ERROR = 0.0,
-    parameter real DEAD_ZONE_RESIDUE_V = 0.0,
-    parameter real PHASE2_DELAY_NS = 0.7,
-    parameter real SLEW_RATE_V_PER_NS = 1.5,
-    parameter real LINEAR_RANGE_V = 0.2,
-    parameter real TIME_CONSTANT_NS = 2.0,
-    parameter real OUTPUT_CM_OFFSET_V = 0.0,
-    parameter real SAMPLED_NOISE_RMS_V = 0.0,
-    parameter int  NOISE_SEED = 1,
-    parameter real SUPPLY_CURRENT_A = 0.0,
-    parameter real POWERDOWN_CURRENT_A = 0.0,
-    parameter real TIME_STEP_NS = 0.01
+`include "pitra_model_parameters.svh"
 ) (
     input  real  VINP,
     input  real  VINN,
@@ -72,13 +60,7 @@ module pipeline_sar #(
     int  clipped = 0;
 
     pitra_model #(
-        .CAP_RATIO(CAP_RATIO), .LOOP_GAIN_ERROR(LOOP_GAIN_ERROR),
-        .DEAD_ZONE_RESIDUE_V(DEAD_ZONE_RESIDUE_V), .PHASE2_DELAY_NS(PHASE2_DELAY_NS),
-        .SLEW_RATE_V_PER_NS(SLEW_RATE_V_PER_NS), .LINEAR_RANGE_V(LINEAR_RANGE_V),
-        .TIME_CONSTANT_NS(TIME_CONSTANT_NS), .OUTPUT_CM_OFFSET_V(OUTPUT_CM_OFFSET_V),
-        .SAMPLED_NOISE_RMS_V(SAMPLED_NOISE_RMS_V), .NOISE_SEED(NOISE_SEED),
-        .SUPPLY_CURRENT_A(SUPPLY_CURRENT_A), .POWERDOWN_CURRENT_A(POWERDOWN_CURRENT_A),
-        .TIME_STEP_NS(TIME_STEP_NS)
+`include "pitra_model_overrides.svh"
     ) stage (
         .VINP(stage_inp), .VINN(stage_inn), .VCM(VCM), .CLK(CLK), .PD(PD), .RST_N(RST_N),
         .VOUTP(stage_outp), .VOUTN(stage_outn), .READY(READY), .SUPPLY_CURRENT(supply_current)
