@@ -281,6 +281,15 @@ Sign-off holds one netlist per configuration
    ``signoff/core.toml`` runs the settle and model benches on the extracted
    core, with the specification's settling and model rows as project rows.
 
+A residue below zero kept the model moving
+   The static fit of the ring-amplifier bench gave a residue of -2.6 uV at tt
+   and -12 uV at ff_cold (model bench, schematic), where the half stops just
+   past its linear target. The model stopped only when the error lay inside
+   plus and minus the residue, which a negative residue never allows, so it
+   stepped until CLK fell. The model now approaches a stop point, the residue
+   short of the target on the near side whatever its sign, and ends the
+   approach within 1 uV of it.
+
 Sequencer flow
 --------------
 

@@ -152,19 +152,19 @@ make test
 
 ## CPU time
 
-The clean-clone CI run took 40.8 minutes on 8 cores (262 CPU minutes), against the 30 minutes that the specification aims at, which `signoff/pending` lists. The ngspice analysis time of the stage configuration's deck benches, summed over corners and samples:
+The last clean-clone CI run took 42.5 minutes on 8 cores (258 CPU minutes), against the 30 minutes that the specification aims at, which `signoff/pending` lists. The ngspice analysis time of the stage configuration's deck benches in that run, summed over corners and samples:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| function | 5 | 428 |
-| gain (with 100 mismatch samples) | 105 | 2,385 |
-| noise | 3 | 16 |
-| pdcurrent | 1 | 335 |
-| power | 1 | 474 |
-| ringamp (40 mismatch samples) | 40 | 1,037 |
-| settle | 5 | 238 |
-| stability | 5 | 182 |
-| startup | 5 | 3,585 |
-| wakeup | 5 | 3,891 |
+| function | 5 | 342 |
+| gain (with 100 mismatch samples) | 105 | 1,969 |
+| noise | 3 | 13 |
+| pdcurrent | 1 | 284 |
+| power | 1 | 456 |
+| ringamp (40 mismatch samples) | 40 | 1,535 |
+| settle | 5 | 213 |
+| stability | 5 | 181 |
+| startup | 5 | 3,980 |
+| wakeup | 5 | 3,643 |
 
-The wake-up and start-up benches carry the sequencer as about 500 transistors of kit cells and take 660 to 910 s a corner. The command benches (model at every corner, sndr, seqbench, flow) are not in the table. In that run the stage configuration spent 32.5 minutes on its rows and 1.5 minutes on its three faults, and the core configuration 6.5 minutes on DRC, LVS, its benches and its two faults. CI prints the table for every run (`scripts/bench_times.py`), and `make cpu` measures the CPU time per simulated clock cycle.
+The wake-up and start-up benches carry the sequencer as about 500 transistors of kit cells and take 660 to 910 s a corner. The command benches (model at every corner, sndr, seqbench, flow) are not in the table. Sign-off queues its runs in the order of the specification's rows, so the start-up runs, near the end of that order, start last and set the tail of the run. In the previous run the stage configuration spent 32.5 minutes on its rows and 1.5 minutes on its three faults, and the core configuration 6.5 minutes on DRC, LVS, its benches and its two faults. CI prints the table for every run (`scripts/bench_times.py`), and `make cpu` measures the CPU time per simulated clock cycle.
