@@ -247,10 +247,12 @@ module seqbench;
     // Count anything that moves in power-down
     always @(stage.pwr_en, stage.az_hold, READY, stage.sequencer.release_meta,
              stage.sequencer.release_sync, stage.sequencer.clock_enable_latched,
-             stage.sequencer.gated_clock, stage.sequencer.hold_count, stage.sequencer.settle_count,
+             stage.sequencer.wake_enable, stage.sequencer.wake_clock, stage.sequencer.gated_clock,
+             stage.sequencer.cycle_count,
              SHORT_PWR_EN, SHORT_AZ_HOLD, SHORT_READY, short_sequencer.gated_clock,
              short_sequencer.release_meta, short_sequencer.release_sync,
-             short_sequencer.clock_enable_latched, short_sequencer.hold_count, short_sequencer.settle_count)
+             short_sequencer.clock_enable_latched, short_sequencer.wake_enable, short_sequencer.wake_clock,
+             short_sequencer.cycle_count)
         if (quiet) begin
             toggles_in_power_down++;
             fail("a sequencer net moved in power-down");

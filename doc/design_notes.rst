@@ -309,7 +309,7 @@ The gated counters were timed on the wrong edge
    behind the enable latch, and the power-down gate gets a generated clock of
    its own. The latch in front of that gate samples PD and RST_N with no
    clock, as the synchroniser does, so its D pin is the one unconstrained
-   endpoint that ``flow/run_flow.sh`` accepts. The flow then gave 5.70 ns of
+   endpoint that ``flow/run_flow.sh`` accepted. The flow then gave 5.70 ns of
    setup slack and 0.117 ns of hold slack (``make flow``).
 
 The sequencer in kit cells draws 2.8 uA in power-down
@@ -321,9 +321,86 @@ The sequencer in kit cells draws 2.8 uA in power-down
    The sequencer now gates CLK behind a latch that is transparent while CLK
    is low and holds ``~(PD | ~RST_N)``, so in power-down only that latch and
    its AND gate see CLK. The same bench then read 5.08 uA (VDDA 2.14, VDDD
-   2.27, VCM 0.66 uA), still above the 5 uA row, and the row stands in
-   ``signoff/pending``. The architecture gave the sequencer 0.5 uA, but its
-   42 cells leak about 1.2 uA at ff_hot on their own.
+   2.27, VCM 0.66 uA), still above the 5 uA row. The architecture gave the
+   sequencer 0.5 uA, but its 42 cells leak about 1.2 uA at ff_hot on their own.
+
+The power-down gate still toggled with CLK
+   A copy of the power-down deck with a 0 V source on every MOS terminal tied
+   to VDDA, VDDR, VCM, VDDD or an input (ff_hot, schematic, averaged over the
+   bench's 10 cycles, not kept) split the 5.08 uA as below. The latch in front
+   of the power-down gate was clocked by an inverted CLK, and that inverter
+   and the latch's own clock inverters drew 0.87 uA, as much as 16 fF switched
+   every cycle.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pin
+        - Part
+        - Before
+        - After
+      * - VDDA
+        - power switch, channel into the VDDR clamp and well
+        - 1.10 uA
+        - 1.10 uA
+      * - VDDA
+        - clock generator
+        - 0.94 uA
+        - 0.95 uA
+      * - VDDA
+        - VCMB replica switch, sampler, ring amplifiers and the rest
+        - 0.10 uA
+        - 0.10 uA
+      * - VDDD
+        - sequencer cells, clocked by CLK
+        - 0.87 uA
+        - 0.01 uA
+      * - VDDD
+        - sequencer cells, leakage
+        - 1.28 uA
+        - 1.00 uA
+      * - VDDD
+        - output buffers of the sequencer
+        - 0.12 uA
+        - 0.05 uA
+      * - VCM
+        - nMOS of both output resets, into the clamped outputs
+        - 0.64 uA
+        - 0.64 uA
+      * - VCM
+        - common-mode feedback switches
+        - 0.02 uA
+        - 0.02 uA
+      * - VINP, VINN
+        - sampler wells, returned through the inputs
+        - 0.02 uA
+        - 0.02 uA
+
+   The power-down gate's latch is now set through a NOR of CLK and the clear
+   while CLK is low, and reset at once by the clear, so in power-down CLK
+   reaches only one input of that NOR and of the AND gate. Synthesis folds a
+   latch's clear into its gate and data, and on a release while CLK is high
+   the folded latch's data rises before its gate closes, which can start a
+   clock pulse in mid-cycle. The RTL therefore instantiates the kit's latch
+   with a reset pin (``sg13g2_dlhrq_1``) when ``SYNTHESIS`` is defined, and
+   Icarus runs the same latch as behavioural code. Its D pin is tied high, so
+   ``flow/run_flow.sh`` no longer accepts an unconstrained endpoint. One
+   counter now covers the hold and the settling cycles, which takes the
+   sequencer from 42 cells with 11 flip-flops to 33 cells with 8. The three
+   buffer pMOS that are off in power-down have L = 0.2 um, which leaks about a
+   quarter as much as 0.13 um at ff_hot. The bench then read 3.87 uA (VDDA
+   2.14, VDDD 1.06, VCM 0.66 uA; pdcurrent, ff_hot, schematic, sequencer as
+   kit cells), and the "After" column above. The sequencer bench still has no
+   failure, and the flow gave 5.77 ns of setup slack and 0.119 ns of hold
+   slack (``make flow``). At tt the wake-up bench still reads 15 cycles and
+   the power bench 0.929 mW (schematic, sequencer as kit cells).
+
+   The output resets are now the largest part over the architecture's budget.
+   Their outputs are clamped to VSSA while VCM sits at half the supply, and
+   their nMOS at L = 0.5 um, which that switch needs at ss_cold, leaks about
+   33 nA/um at ff_hot, seven times as much as at 0.13 um. An nMOS of twice the
+   width in series, off in power-down, only halved it in a run of the devices
+   alone, so it was left out.
 
 The kit cells make the sequencer benches slow
    The 42 cells add about 500 transistors to a core of a few hundred, and the

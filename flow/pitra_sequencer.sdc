@@ -6,8 +6,8 @@ current_design pitra_sequencer
 create_clock -name CLK -period 25 [get_ports CLK]
 
 # Clock behind the power-down gate
-# A latch that is transparent while CLK is low holds the AND gate's enable, as
-# for the gate below, so this clock too is defined on the gate's output.
+# A latch that is set while CLK is low and cleared by PD or RST_N holds the AND
+# gate's enable. As for the gate below, this clock is defined on the gate's output.
 set wake_enable [get_pins -of_objects [get_nets wake_enable] -filter "direction == input"]
 if {[llength $wake_enable] != 1} {
     error "power-down gate: expected one gate on wake_enable, found [llength $wake_enable]"

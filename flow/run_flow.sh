@@ -68,21 +68,16 @@ done
 
 # Take the worst slack of both corners
 # check_setup must name only PD and RST_N, which have no input delay because
-# they are asynchronous, and the D pin of the power-down gate's latch, which
-# samples them with no clock, as the synchroniser does.
+# they are asynchronous.
 slacks=$(cd "$work" && python3 - <<'PY'
 import re
 worst = {}
 for corner in ("slow", "fast"):
     text = open(f"time_{corner}.log").read()
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
+    for line in text.splitlines():
         if not line.startswith("Warning: There "):
             continue
         if line == "Warning: There are 2 input ports missing set_input_delay.":
-            continue
-        if (line == "Warning: There is 1 unconstrained endpoint." and index + 1 < len(lines)
-                and re.fullmatch(r"\s+wake_enable\S*/D", lines[index + 1])):
             continue
         raise SystemExit(f"time_{corner}.log: {line}")
     for kind in ("setup", "hold"):

@@ -14,8 +14,8 @@ module pitra_sequencer #(
     output logic READY
 );
 
-    localparam int COUNT_BITS = $clog2(HOLD_CYCLES + 1);
-    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int LAST_COUNT = HOLD_CYCLES + SETTLE_CYCLES - 1;
+    localparam int COUNT_BITS = $clog2(LAST_COUNT + 1);
 
     // Keep the wake-up within 20 cycles
     if (HOLD_CYCLES < 1 || SETTLE_CYCLES < 1 || HOLD_CYCLES + SETTLE_CYCLES > 18) begin : hold_range
@@ -23,6 +23,7 @@ module pitra_sequencer #(
     end
 
     logic                  clear;
+    logic                  wake_gate;
     logic                  wake_enable;
     logic                  wake_clock;
     logic                  release_meta;
@@ -30,23 +31,33 @@ module pitra_sequencer #(
     logic                  clock_enable;
     logic                  clock_enable_latched;
     logic                  gated_clock;
-    logic [COUNT_BITS-1:0] hold_count;
+    logic [COUNT_BITS-1:0] cycle_count;
     logic                  hold_done;
-    logic [SETTLE_BITS-1:0] settle_count;
     logic                  settle_done;
 
     // Combine the asynchronous clears
     assign clear = PD | ~RST_N;
 
     // Gate CLK off in power-down
-    // Clocked in power-down, the synchroniser's cells draw about 1.5 uA at the
-    // fast corner and 125 C. The latch is transparent while CLK is low, so a
-    // change of PD or RST_N never cuts a clock pulse short, and only this latch
-    // and its AND gate still see CLK in power-down.
+    // The enable is set while CLK is low and cleared at once by PD or RST_N,
+    // so CLK reaches no storage node in power-down and every gated pulse
+    // starts on a CLK rising edge. A pulse cut short by the clear is harmless,
+    // because the same clear resets every register.
+    assign wake_gate = ~(CLK | clear);
+
+`ifdef SYNTHESIS
+    // Synthesis folds a latch clear into its gate and data, and the data would
+    // then rise before the gate closes on a release while CLK is high. The
+    // kit's latch with a reset pin is instantiated to avoid that race.
+    sg13g2_dlhrq_1 wake_latch (.D(1'b1), .GATE(wake_gate), .RESET_B(~clear), .Q(wake_enable));
+`else
     always_latch begin
-        if (!CLK)
-            wake_enable = ~clear;
+        if (clear)
+            wake_enable = 1'b0;
+        else if (wake_gate)
+            wake_enable = 1'b1;
     end
+`endif
 
     assign wake_clock = CLK & wake_enable;
 
@@ -77,14 +88,16 @@ module pitra_sequencer #(
 
     assign gated_clock = wake_clock & clock_enable_latched;
 
-    // Count the auto-zero hold
-    assign hold_done = (hold_count == COUNT_BITS'(HOLD_CYCLES));
+    // Count the hold and the settling cycles
+    // One counter serves both, because every flip-flop leaks in power-down.
+    assign hold_done = (cycle_count == COUNT_BITS'(HOLD_CYCLES));
+    assign settle_done = (cycle_count == COUNT_BITS'(LAST_COUNT));
 
     always_ff @(posedge gated_clock or posedge clear) begin
         if (clear)
-            hold_count <= '0;
-        else if (!hold_done)
-            hold_count <= hold_count + 1'b1;
+            cycle_count <= '0;
+        else if (!settle_done)
+            cycle_count <= cycle_count + 1'b1;
     end
 
     // Release auto-zero on a falling edge
@@ -98,23 +111,13 @@ module pitra_sequencer #(
             AZ_HOLD <= 1'b0;
     end
 
-    // Count the cycles after the hold
+    // Flag the first valid amplify phase
     // The common-mode feedback needs a few refresh cycles once TRIM is let go
     // of VCMB, so READY waits SETTLE_CYCLES amplify phases after AZ_HOLD falls.
-    assign settle_done = (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1));
-
-    always_ff @(posedge gated_clock or posedge clear) begin
-        if (clear)
-            settle_count <= '0;
-        else if (!AZ_HOLD && !settle_done)
-            settle_count <= settle_count + 1'b1;
-    end
-
-    // Flag the first valid amplify phase
     always_ff @(posedge gated_clock or posedge clear) begin
         if (clear)
             READY <= 1'b0;
-        else if (!AZ_HOLD && settle_done)
+        else if (settle_done)
             READY <= 1'b1;
     end
 

@@ -39,9 +39,13 @@ awk 'tolower($1) == ".subckt" && $(NF-1) == "VDD" && $NF == "VSS" {
 
 # Map the RTL to the cells
 # The clock-enable latch comes out as a plain latch with its clear folded
-# into D and the gate, as in the flow. The flow's list of cells not to use is kept.
+# into D and the gate, as in the flow. The power-down gate's latch is a kit
+# cell in the RTL, so the Liberty cells are read first for their pin
+# directions, and replaced by the SPICE port order before writing. The flow's
+# list of cells not to use is kept.
 echo "synth_sequencer: mapping rtl/pitra_sequencer.sv to $(basename "$liberty")"
 if ! TMPDIR=/tmp yosys -q -l "$build/synth.log" -p "
+    read_liberty -lib $liberty
     read_slang $root/rtl/pitra_sequencer.sv
     hierarchy -check -top pitra_sequencer
     synth -top pitra_sequencer -flatten
@@ -52,7 +56,7 @@ if ! TMPDIR=/tmp yosys -q -l "$build/synth.log" -p "
     opt_clean -purge
     tee -q -o $build/cells.txt stat
     select -assert-none t:\$*
-    read_verilog -lib $build/stdcell_ports.v
+    read_verilog -lib -overwrite $build/stdcell_ports.v
     hierarchy -check -top pitra_sequencer
     write_verilog -noattr $build/pitra_sequencer_cells.v
     setattr -mod -unset top pitra_sequencer
@@ -67,7 +71,8 @@ fi
 generic=$(awk '$1 ~ /^\\?\$/ || $1 ~ /^\$/ { print $1 }' "$build/pitra_sequencer_cells.v" | sort -u | tr '\n' ' ')
 [ -z "$generic" ] || fail "unmapped cells left: $generic"
 grep -q 'sg13g2_dfrbpq_1' "$build/pitra_sequencer_cells.v" || fail "no flip-flop was mapped"
-grep -q 'sg13g2_dl' "$build/pitra_sequencer_cells.v" || fail "the clock-enable latch was not mapped"
+grep -q 'sg13g2_dlhq_1' "$build/pitra_sequencer_cells.v" || fail "the clock-enable latch was not mapped"
+grep -q 'sg13g2_dlhrq_1 wake_latch' "$build/pitra_sequencer_cells.v" || fail "the power-down gate's latch is missing"
 
 # Add the supplies to the subcircuit and to every cell
 # A connection between two nets would come out as a voltage source, which is refused.
