@@ -303,14 +303,14 @@ The gated counters were timed on the wrong edge
    output (``flow/pitra_sequencer.sdc``). The routed sequencer then has 6.10 ns
    of setup slack and 0.079 ns of hold slack, worst of the slow and fast
    corners with a 5 % derate, and no routing violation (``make flow``). No
-   gating check is inferred on that NAND, which stays listed in
-   ``signoff/pending``. Since CLK is also gated off in power-down (below),
-   synthesis builds an AND gate for the counters and a NAND gate for AZ_HOLD
-   behind the enable latch, and the power-down gate gets a generated clock of
-   its own. The latch in front of that gate samples PD and RST_N with no
-   clock, as the synchroniser does, so its D pin is the one unconstrained
-   endpoint that ``flow/run_flow.sh`` accepted. The flow then gave 5.70 ns of
-   setup slack and 0.117 ns of hold slack (``make flow``).
+   gating check is inferred on that NAND (see the clock gates below). Since
+   CLK is also gated off in power-down (below), synthesis builds an AND gate
+   for the counters and a NAND gate for AZ_HOLD behind the enable latch, and
+   the power-down gate gets a generated clock of its own. The latch in front
+   of that gate samples PD and RST_N with no clock, as the synchroniser does,
+   so its D pin is the one unconstrained endpoint that ``flow/run_flow.sh``
+   accepted. The flow then gave 5.70 ns of setup slack and 0.117 ns of hold
+   slack (``make flow``).
 
 The sequencer in kit cells draws 2.8 uA in power-down
    With the sequencer as the Yosys netlist of kit cells instead of RTL in
@@ -408,6 +408,33 @@ The kit cells make the sequencer benches slow
    (power at tt 50 s with d_cosim, 512 s with the cells, partly because it now
    waits for READY). These four decks use ngspice's KLU solver, which ran the
    power bench at tt in 348 s.
+
+The clock gates had no gating check
+   OpenSTA infers a clock-gating check on an AND or NAND gate only when the
+   clock passes through the gate, and the constraints define each gated clock
+   on its gate's output. The power-down gate and the two gates behind the
+   enable latch were therefore never checked, and neither was the skew
+   between a latch opening and the fall of CLK at its gate. At each corner
+   ``flow/run_flow.sh`` now removes the generated clocks once the flip-flops
+   are timed and times the gates on CLK alone. Each enable must settle before
+   CLK rises at its gate and hold until CLK falls there, with no margin
+   beyond the 5 % derate. The script fails unless OpenSTA reports a setup and
+   a hold check on every enable. The gating checks count in the setup and
+   hold slacks, and their worst is printed as ``gating_slack_ns``. The
+   routed sequencer has 12.10 ns of gating setup slack and 0.129 ns of gating
+   hold slack (``make flow``). The hold figure is at the counters' AND gate
+   at the fast corner, where the power-down gate has 0.151 ns. The setup and
+   hold slacks stay at 5.77 and 0.119 ns. The stock flow's own repair still
+   runs with the generated clocks, so it never sees these checks.
+
+   Three planted faults in copies of the project (not kept) each drove the
+   gating hold slack negative. With the enable latch transparent while
+   wake_clock is high, the counters' gates read -12.26 ns, and with the
+   power-down latch transparent while CLK is high, the power-down gate read
+   -12.32 ns (``make flow`` on each copy, fast corner). The first copy also
+   misses the specification's hold-slack row in ``signoff sim``. A 0.3 ns
+   delay added to the clock wire of the counters' AND gate in the fast
+   corner's timing script gave -0.186 ns there.
 
 Stage model
 -----------

@@ -42,9 +42,10 @@ foreach gate_input $gate_inputs {
 # The enable latch is transparent while CLK is low. An enable that arrives
 # after the falling edge of CLK borrows time up to the rising edge, which
 # closes the latch, and hold is checked at that rising edge. OpenSTA infers
-# no gating check on the NAND because the generated clock starts at its
-# output. The closed latch keeps the enable steady while CLK is high, but the
-# skew between the latch opening and the fall of CLK at the NAND is not checked.
+# no gating check on a gate whose output carries a generated clock, so
+# flow/run_flow.sh removes these clocks after timing the flip-flops and times
+# every gate's enable on CLK alone. Its hold check there covers the skew
+# between a latch opening and the fall of CLK at the gate.
 
 # Asynchronous clears
 # PD and RST_N clear every register and the latch at once and are released

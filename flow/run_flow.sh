@@ -59,6 +59,32 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 puts "slack setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "slack hold [sta::format_time [sta::worst_slack_cmd min] 4]"
+
+# Time the clock gates on CLK alone
+# OpenSTA infers no gating check on a gate whose output carries a clock of its
+# own, so the generated clocks are removed once the flip-flops are timed. Each
+# enable must then be steady from the rise of CLK at its gate to the fall.
+delete_generated_clock [get_clocks -filter "is_generated == 1"]
+set enables [get_pins -of_objects [get_nets {wake_enable clock_enable_latched}] -filter "direction == input"]
+puts "gating enables [llength \$enables]"
+foreach {kind path_delay} {setup max hold min} {
+    set ends [find_timing_paths -path_group {{gated clock}} -path_delay \$path_delay \
+        -group_path_count 100 -endpoint_path_count 1]
+    foreach enable \$enables {
+        set name [get_full_name \$enable]
+        set slack {}
+        foreach end \$ends {
+            if {[get_full_name [get_property \$end endpoint]] eq \$name} {
+                set slack [get_property \$end slack]
+            }
+        }
+        if {\$slack eq {}} {
+            error "OpenSTA made no gating \$kind check on \$name"
+        }
+        puts "gating \$kind \$name [format %.4f \$slack]"
+    }
+}
+report_checks -path_group {{gated clock}} -path_delay min_max -group_path_count 3 -format full_clock_expanded
 TCL
     if ! openroad -no_init -no_splash -exit "$work/time_$corner.tcl" >"$work/time_$corner.log" 2>&1; then
         tail -n 20 "$work/time_$corner.log" >&2
@@ -68,7 +94,8 @@ done
 
 # Take the worst slack of both corners
 # check_setup must name only PD and RST_N, which have no input delay because
-# they are asynchronous.
+# they are asynchronous. A gating check is a setup or hold check, so it counts
+# in those slacks too.
 slacks=$(cd "$work" && python3 - <<'PY'
 import re
 worst = {}
@@ -80,18 +107,29 @@ for corner in ("slow", "fast"):
         if line == "Warning: There are 2 input ports missing set_input_delay.":
             continue
         raise SystemExit(f"time_{corner}.log: {line}")
+    enables = re.findall(r"(?m)^gating enables (\d+)$", text)
+    if len(enables) != 1 or int(enables[0]) < 2:
+        raise SystemExit(f"time_{corner}.log: the clock gates were not found")
     for kind in ("setup", "hold"):
         found = re.findall(rf"(?m)^slack {kind} (-?\d+\.\d+)$", text)
         if len(found) != 1:
             raise SystemExit(f"time_{corner}.log: no {kind} slack")
-        if abs(float(found[0])) >= 25:
-            raise SystemExit(f"time_{corner}.log: {kind} slack {found[0]} ns, so no path was timed")
-        worst[kind] = min(worst.get(kind, float("inf")), float(found[0]))
-print(f"{worst['setup']:.4f} {worst['hold']:.4f}")
+        gating = re.findall(rf"(?m)^gating {kind} (\S+) (-?\d+\.\d+)$", text)
+        if len({pin for pin, _ in gating}) != int(enables[0]) or len(gating) != int(enables[0]):
+            raise SystemExit(f"time_{corner}.log: {len(gating)} gating {kind} checks for {enables[0]} enables")
+        for slack in [found[0]] + [slack for _, slack in gating]:
+            if abs(float(slack)) >= 25:
+                raise SystemExit(f"time_{corner}.log: {kind} slack {slack} ns, so no path was timed")
+        gating_worst = min(float(slack) for _, slack in gating)
+        worst["gating"] = min(worst.get("gating", float("inf")), gating_worst)
+        worst[kind] = min(worst.get(kind, float("inf")), float(found[0]), gating_worst)
+print(f"{worst['setup']:.4f} {worst['hold']:.4f} {worst['gating']:.4f}")
 PY
 ) || fail "the slack could not be read"
-setup_slack=${slacks% *}
-hold_slack=${slacks#* }
+set -- $slacks
+setup_slack=$1
+hold_slack=$2
+gating_slack=$3
 
 # Count the detailed router's violations
 violations=$(python3 - "$logs/5_2_route.json" <<'PY'
@@ -103,5 +141,6 @@ PY
 
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
+echo "gating_slack_ns = $gating_slack"
 echo "derate_pct = $derate_pct"
 echo "route_violations = $violations"
