@@ -226,6 +226,57 @@ Auto-zero leakage moves one half at 125 C
    in the whole stage this is common mode. The block bench's row therefore
    judges the ripple at the end of a held phase, not the settling time.
 
+The drop that works follows the supply, not stage 3
+   Runs of the settle bench (whole stage, schematic) on exploration copies of
+   the circuits, not kept, scaled the dead-zone resistor alone. At tt the first
+   cut sits on a narrow optimum: 0.9 times its length gives 11.5 ns (a 4.4 mV
+   overshoot), the drawn length 9.4 ns, 1.1 times 15.2 ns (a creep with a
+   time constant near 2 ns) and 1.2 times 22.9 ns. An off 2/0.3 um pMOS on the
+   resistor ends, which only adds capacitance there, moves tt to 12.0 ns. At
+   ff_hot half the length gives 7.2 ns full scale and 5.7 ns quarter scale,
+   because the drop falls from 0.91 to 0.60 V and each stage-2 device gets
+   0.34 to 0.37 V; 0.6 times gives 13.6 ns and 0.7 times 22.6 ns. At ff_cold
+   0.7 times gives 5.6 ns. At every good point the stage-2 drains sit 0.33 to
+   0.40 V from their rails (tt, ff_hot, ff_cold), so the drop that works is
+   about VDDR less 0.7 V, the cap of the third review's case B1, and not the
+   drop that puts stage 3 at its thresholds.
+
+   A behavioural source across the resistor, which conducts once the drop
+   exceeds VDDR less a set voltage, stood in for a clamp in the same runs.
+   Set at VDDR less 0.75 V it gave 8.2 ns at ff_hot and left tt at 9.3 ns;
+   set at VDDR less 0.7 V it also cut the tt drop to 0.49 V and gave 12.8 ns.
+   The ring-amplifier bench cannot judge ff_hot settling, because the
+   auto-zero leakage moves its one half by more than 1 mV after it settles
+   (see below); it read about 30 ns at ff_hot for every resistor that the
+   whole stage settles with in 7 ns.
+
+Sizing alone closes no corner without losing tt
+   This is the fourth recorded attempt at the corner settling rows. A search
+   script (not kept) on exploration copies varied twelve sizes at once (stage 1 and its
+   loads, stage-2 width and ratio, resistor length and tap position, stage 3,
+   the tap pair, the pass gates, the trim device and a new capacitor from TRIM
+   to VSSA), about 120 candidates of the settle bench at four or five corners,
+   with the tt VDDA current held within 5 % of the first cut's. The best
+   candidate gave 12.6 ns at tt, 19.7 ns at ss_hot, 27.1 ns at ss_cold without
+   a limit cycle, 7.3 ns at ff_hot and 7.0 ns at ff_cold (full scale), with a
+   resistor at 0.3 times its length. With the drop that small, a full-scale
+   step at tt overshoots by 42 mV and rings with a 6 ns period, and no
+   candidate held tt under 10 ns while ff_hot settled. A 1 pF capacitor from
+   TRIM to VSSA with the trim device at half its width took the ss_cold
+   common-mode limit cycle from 30 mV to 1.5 mV of ripple, but moved full scale
+   at tt to 11.2 ns, and ss_cold still rings differentially with a 12 ns
+   period (35 ns to settle). None of these candidates went into the circuits.
+
+   The next bias must set the drop by the corner: about VDDR less 0.7 V, which
+   raises it at ss_cold (0.14 V now) and lowers it at the fast corners. A clamp
+   from a resistor end to a rail cannot do it, because it holds its node at
+   low impedance and turns the difference between the stage-2 current and the
+   resistor current into a dead zone of about 100 mV at the output (60 uA
+   over 1 mS of stage-2 transconductance, referred back through stage 1 and
+   the feedback factor). The clamp must float between the resistor ends, with
+   a threshold that follows the supply. That plan is reviewed before it is
+   built.
+
 Crossing corners
    ``make crossings`` ran the block benches, the ring-amplifier bench, and the
    settle and stability benches at seven crossings of process, supply,
