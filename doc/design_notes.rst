@@ -277,6 +277,18 @@ Sizing alone closes no corner without losing tt
    a threshold that follows the supply. That plan is reviewed before it is
    built.
 
+   Ideal currents drawn from one resistor end and returned at the other, in
+   the same runs, show what such a bias buys. Taking 90 uA a half around the
+   resistor at ff_hot gave 6.4 ns full scale and 5.6 ns quarter scale, and
+   40 uA at ff_cold 6.5 and 5.9 ns, with tt untouched. At the slow corners no
+   current helped: with the TRIM capacitor and half-width trim device above,
+   adding 30 to 50 uA at ss_cold raised the drop to 0.28 to 0.38 V but left
+   24 to 35 ns, and ss_hot stayed at 22 ns full scale for every current from
+   -25 to +10 uA. Stages 1 and 2 run on a third of their typical current at
+   the slow corners, so those corners need a stage-1 and stage-2 current that
+   holds over the corners as well, within the headroom that the third
+   review's case B5 left at ss_cold.
+
 Crossing corners
    ``make crossings`` ran the block benches, the ring-amplifier bench, and the
    settle and stability benches at seven crossings of process, supply,
