@@ -289,6 +289,22 @@ Sizing alone closes no corner without losing tt
    holds over the corners as well, within the headroom that the third
    review's case B5 left at ss_cold.
 
+The operating point needed the transient fallback at ss_cold and ff_hot
+   At ss_cold the settle, gain, function, stability and ring-amplifier
+   benches found no operating point by gmin or source stepping and fell back
+   to ngspice's transient operating point, and 2 of the 20 ss_cold gain
+   samples stopped there with a timestep too small. In phase 1 the tail-pair
+   sources and a few other nodes sit between off devices, whose leakage at
+   -40 C is far below gmin, and setting every node to the fallback's own
+   solution did not help. A 100 Gohm shunt from every node to ground
+   (``rshunt=1e11`` in the sign-off options) gives them a DC path, and source
+   stepping then converges in each of those runs (settle, stability and
+   function at ss_cold, settle at ff_hot, ring amplifier and gain at ss_cold
+   and ff_hot with 20 samples each, schematic). It carries 10 pA at 1 V. The
+   same runs at tt moved full-scale settling from 9.37 to 9.42 ns and the gain
+   error from -0.401 to -0.404 %, and the power-down current at ff_hot from
+   3.869 to 3.873 uA.
+
 Crossing corners
    ``make crossings`` ran the block benches, the ring-amplifier bench, and the
    settle and stability benches at seven crossings of process, supply,
