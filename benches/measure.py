@@ -162,7 +162,8 @@ def cycle_figures(path, release, last, amplitude, gain_tolerance, cm_tolerance):
 
     The input alternates sign every cycle, so cycle n is compared with the
     last or the one before, whichever had the same sign. A READY before the
-    outputs settle, or a settled stage that does not amplify, gives 41."""
+    outputs settle, outputs still moving two cycles before the end of the
+    record, or a settled stage that does not amplify, gives 41."""
     time, (positive, negative, common, ready, clock) = read_waves(path, 5)
     level = max(clock) / 2
     _, falling = edges(time, clock, level)
@@ -189,7 +190,10 @@ def cycle_figures(path, release, last, amplitude, gain_tolerance, cm_tolerance):
     gain_error = abs(swing - amplitude)
     common_error = abs(offset[-1] + offset[-2]) / 2
     cycles = ready_cycle
-    if settled > ready_cycle or gain_error > gain_tolerance or common_error > cm_tolerance:
+
+    # Treat a record that shows no settled cycle as a miss, or READY at its end would count.
+    unsettled = settled > last - 2
+    if unsettled or settled > ready_cycle or gain_error > gain_tolerance or common_error > cm_tolerance:
         cycles = MISSING_CYCLE
     return {
         "ready_cycle": ready_cycle,

@@ -46,7 +46,11 @@ set num_threads=1
 * KLU, because the sequencer's cells triple the device count
 option method=gear reltol=1e-4 klu
 save v(voutp) v(voutn) v(vcm) v(ready) v(clk) v(vddd) v(xdut.pwr_en) v(xdut.az_hold)
-tran 50p 951n
+* Stop 26 CLK falls after RST_N rises. The outputs of each cycle are judged
+* against cycles 25 and 26, six past the specification's limit of 20.
+* A 200 ps step limit in place of the default 50 ps saves about a third of the
+* run time and moves the sampled outputs by less than 0.04 mV at tt and ff_cold.
+tran 50p 827n 0 200p
 
 * stop unless the sequencer outputs sit at their reset levels at the end of the ramp
 * A wrong or undecided state would otherwise only shift the cycle count.

@@ -88,8 +88,8 @@ First review
      - A switch ties TRIM to VCMB while HOLD is high, and READY waits four
        amplify phases after the hold so that the common-mode feedback has
        settled (2 + 8 + 4 cycles).
-     - ``benches/wakeup.sp`` runs 40 cycles and judges the differential and
-       common-mode outputs against cycle 40.
+     - ``benches/wakeup.sp`` runs 26 cycles after the release and judges the
+       differential and common-mode outputs against cycles 25 and 26.
    * - R9
      - Without a reset the sequencer can wake up counting done, with READY high
        before the outputs are valid.

@@ -168,6 +168,33 @@ def test_cycles_release_moves_count(tmp_path):
     assert figures["cycles"] == 12
 
 
+def test_cycles_short_record(tmp_path):
+    print("cycles: a 26-cycle record, ready at 15, settled at 14")
+    path = tmp_path / "cycles.txt"
+    cycles_case(path, 100e-9, 26, settle_cycle=14, ready_cycle=15)
+    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    assert figures["settled_cycle"] == 14
+    assert figures["cycles"] == 15
+
+
+@pytest.mark.parametrize("settle_cycle, cycles", [(24, 24), (25, measure.MISSING_CYCLE), (26, measure.MISSING_CYCLE)])
+def test_cycles_unsettled_at_end_fails(tmp_path, settle_cycle, cycles):
+    print(f"cycles: outputs settled at {settle_cycle} of 26, ready with them, give {cycles}")
+    path = tmp_path / "cycles.txt"
+    cycles_case(path, 100e-9, 26, settle_cycle=settle_cycle, ready_cycle=settle_cycle)
+    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    assert figures["cycles"] == cycles
+
+
+def test_cycles_ready_missing_fails(tmp_path):
+    print("cycles: READY that never rises in a 26-cycle record gives 41")
+    path = tmp_path / "cycles.txt"
+    cycles_case(path, 100e-9, 26, settle_cycle=6, ready_cycle=30)
+    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    assert figures["ready_cycle"] == measure.MISSING_CYCLE
+    assert figures["cycles"] == measure.MISSING_CYCLE
+
+
 def test_missing_file_fails(tmp_path):
     print("input: a missing file exits non-zero")
     result = subprocess.run([sys.executable, SCRIPT, "settle", "--file", "absent.txt"],
