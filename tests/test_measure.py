@@ -127,11 +127,15 @@ def cycles_case(path, release, last, settle_cycle, ready_cycle, amplitude=0.4, o
     write_waves(path, times, positive, negative, vcm, ready, clock)
 
 
+def cycles_run(tmp_path, release, last, settle_cycle, ready_cycle, **change):
+    path = tmp_path / "cycles.txt"
+    cycles_case(path, release, last, settle_cycle=settle_cycle, ready_cycle=ready_cycle, **change)
+    return measure.cycle_figures(str(path), release, last, 0.4, 6e-3, 30e-3)
+
+
 def test_cycles_ready_after_settling(tmp_path):
     print("cycles: ready at 11, settled at 6")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 40, settle_cycle=6, ready_cycle=11)
-    figures = measure.cycle_figures(str(path), 100e-9, 40, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 40, 6, 11)
     assert figures["settled_cycle"] == 6
     assert figures["ready_cycle"] == 11
     assert figures["cycles"] == 11
@@ -139,9 +143,7 @@ def test_cycles_ready_after_settling(tmp_path):
 
 def test_cycles_ready_before_settling_fails(tmp_path):
     print("cycles: ready at 11 before the outputs settle at 15 gives 41")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 40, settle_cycle=15, ready_cycle=11)
-    figures = measure.cycle_figures(str(path), 100e-9, 40, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 40, 15, 11)
     assert figures["settled_cycle"] == 15
     assert figures["cycles"] == measure.MISSING_CYCLE
 
@@ -152,27 +154,21 @@ def test_cycles_ready_before_settling_fails(tmp_path):
 ])
 def test_cycles_wrong_state_fails(tmp_path, case, change, figure, value, tolerance):
     print(f"cycles: {case} gives 41")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 40, settle_cycle=3, ready_cycle=11, **change)
-    figures = measure.cycle_figures(str(path), 100e-9, 40, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 40, 3, 11, **change)
     assert figures[figure] == pytest.approx(value, abs=tolerance)
     assert figures["cycles"] == measure.MISSING_CYCLE
 
 
 def test_cycles_release_moves_count(tmp_path):
     print("cycles: counting starts at the release")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 200e-9, 30, settle_cycle=4, ready_cycle=12)
-    figures = measure.cycle_figures(str(path), 200e-9, 30, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 200e-9, 30, 4, 12)
     assert figures["ready_cycle"] == 12
     assert figures["cycles"] == 12
 
 
 def test_cycles_short_record(tmp_path):
     print("cycles: a 26-cycle record, ready at 15, settled at 14")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 26, settle_cycle=14, ready_cycle=15)
-    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 26, 14, 15)
     assert figures["settled_cycle"] == 14
     assert figures["cycles"] == 15
 
@@ -180,17 +176,13 @@ def test_cycles_short_record(tmp_path):
 @pytest.mark.parametrize("settle_cycle, cycles", [(24, 24), (25, measure.MISSING_CYCLE), (26, measure.MISSING_CYCLE)])
 def test_cycles_unsettled_at_end_fails(tmp_path, settle_cycle, cycles):
     print(f"cycles: outputs settled at {settle_cycle} of 26, ready with them, give {cycles}")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 26, settle_cycle=settle_cycle, ready_cycle=settle_cycle)
-    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 26, settle_cycle, settle_cycle)
     assert figures["cycles"] == cycles
 
 
 def test_cycles_ready_missing_fails(tmp_path):
     print("cycles: READY that never rises in a 26-cycle record gives 41")
-    path = tmp_path / "cycles.txt"
-    cycles_case(path, 100e-9, 26, settle_cycle=6, ready_cycle=30)
-    figures = measure.cycle_figures(str(path), 100e-9, 26, 0.4, 6e-3, 30e-3)
+    figures = cycles_run(tmp_path, 100e-9, 26, 6, 30)
     assert figures["ready_cycle"] == measure.MISSING_CYCLE
     assert figures["cycles"] == measure.MISSING_CYCLE
 
