@@ -70,7 +70,7 @@ plots: layout
 
 # The datasheet's table and curves, from the last sign-off runs (needs python3-matplotlib)
 datasheet:
-	$(PYTHON) scripts/datasheet_table.py build/signoff/pitra build/signoff/core
+	$(PYTHON) scripts/datasheet_table.py build/signoff/pitra build/signoff/core --readme README.md
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/pitra doc
 
 # Sequencer through the stock OpenROAD flow, timed at the slow and fast corners

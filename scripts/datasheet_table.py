@@ -395,22 +395,60 @@ def render(runs):
     return "\n".join(out) + "\n"
 
 
+README_BEGIN = "<!-- results table: written by scripts/datasheet_table.py from the last sign-off runs; run make datasheet -->"
+README_END = "<!-- end of results table -->"
+
+
+def render_markdown(runs):
+    """The README's results table: one line a row, the same columns as the datasheet but the description."""
+    out = ["| Row | Limit | Typical (tt) | Worst corner | Netlist | Status |", "|---|---|---|---|---|---|"]
+    for _, _, rows, _ in runs:
+        for row in rows:
+            name = f"`{row['name']}`" + (" (stretch)" if row["stretch"] else "")
+            cells = [name, row["limit"], row["typical"] or "-", row["worst"] or "-", row["netlist"], row["status"]]
+            out.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+    return out
+
+
+def replace_block(text, lines):
+    """Put lines between the README's two markers, which must each stand once, in order."""
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise DatasheetError("the README must hold each results-table marker once")
+    if text.index(README_END) < text.index(README_BEGIN):
+        raise DatasheetError("the README's results-table markers are in the wrong order")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    if "\n" + README_END not in rest:
+        raise DatasheetError("the README's end marker must start a line")
+    return head + README_BEGIN + "\n" + "\n".join(lines) + "\n" + README_END + tail
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's electrical table from sign-off runs.")
     parser.add_argument("runs", nargs="*", default=["build/signoff/pitra", "build/signoff/core"])
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--output", default="doc/datasheet_table.rst")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--readme", help="also write the results table between the markers of this README")
     arguments = parser.parse_args(argv)
     try:
         reasons = read_pending(arguments.pending)
         runs = [(run, *table_rows(run, arguments.root, reasons)) for run in arguments.runs]
+        if arguments.readme:
+            if not os.path.isfile(arguments.readme):
+                raise DatasheetError(f"{arguments.readme}: missing")
+            with open(arguments.readme) as handle:
+                readme = replace_block(handle.read(), render_markdown(runs))
     except DatasheetError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:
         handle.write(render(runs))
     print(f"datasheet_table: wrote {arguments.output}")
+    if arguments.readme:
+        with open(arguments.readme, "w") as handle:
+            handle.write(readme)
+        print(f"datasheet_table: wrote the results table of {arguments.readme}")
     return 0
 
 

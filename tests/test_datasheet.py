@@ -148,3 +148,30 @@ def test_plot_fails_on_missing_wave(tmp_path):
     os.makedirs(run / "spec" / "settle" / "tt")
     assert plot_datasheet.main([str(run), str(tmp_path), "--root", str(tmp_path)]) == 1
     assert not (tmp_path / "datasheet_settle.png").exists()
+
+
+def test_readme_table(tmp_path):
+    print("README: the results table goes between its markers, and the text around stays")
+    run = write_run(tmp_path, "settle_full_scale,tt,9.4,ns,schematic\nsettle_full_scale,ss_cold,12,ns,schematic\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Probe\n\nBefore.\n\n{table.README_BEGIN}\n| old |\n{table.README_END}\n\nAfter.\n")
+    assert table.main([str(run), "--root", str(tmp_path), "--pending", str(tmp_path / "signoff" / "pending"),
+                       "--output", str(tmp_path / "table.rst"), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert text.startswith("# Probe\n\nBefore.\n\n") and text.endswith("\n\nAfter.\n")
+    assert "| old |" not in text
+    lines = text.splitlines()
+    assert "| `settle_full_scale` | at most 10 ns | 9.4 ns | 12 ns, ss_cold | schematic | missed, pending |" in lines
+    assert any(line.startswith("| `pipeline_sndr` (stretch) |") for line in lines)
+
+
+@pytest.mark.parametrize("body", ["no markers\n", "{begin}\n{begin}\n{end}\n", "{end}\n{begin}\n"])
+def test_readme_markers_fail(tmp_path, body):
+    print("README: a missing, doubled or reversed marker must fail and leave the file alone")
+    run = write_run(tmp_path, "settle_full_scale,tt,9.4,ns,schematic\n")
+    readme = tmp_path / "README.md"
+    text = body.format(begin=table.README_BEGIN, end=table.README_END)
+    readme.write_text(text)
+    assert table.main([str(run), "--root", str(tmp_path), "--pending", str(tmp_path / "signoff" / "pending"),
+                       "--output", str(tmp_path / "table.rst"), "--readme", str(readme)]) == 1
+    assert readme.read_text() == text

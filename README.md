@@ -30,8 +30,9 @@ Each half is a ring amplifier (ringamp) whose stage-1 gate is the summing node. 
 
 ## Results
 
-Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as its schematic, with estimated wire loads and junction areas on every MOS) and on `signoff/core.toml` (the drawn ringamp, dzbias and cmfb from their C-only extraction, the other cells as schematics), in the clean-clone CI run. The typical column is the tt corner (1.2 V, 27 C), and the worst column names the corner with the least margin. The "model and ..." rows compare the real-number model with the netlist named. Rows marked pending stand in `signoff/pending` with their reason. `doc/datasheet.rst` holds the same table with each row's description, and `make datasheet` writes it again from the last runs.
+Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as its schematic, with estimated wire loads and junction areas on every MOS) and on `signoff/core.toml` (the drawn ringamp, dzbias and cmfb from their C-only extraction, the other cells as schematics), in the clean-clone CI run. The typical column is the tt corner (1.2 V, 27 C), and the worst column names the corner with the least margin. The "model and ..." rows compare the real-number model with the netlist named. Rows marked pending stand in `signoff/pending` with their reason. `doc/datasheet.rst` holds the same table with each row's description, and `make datasheet` writes both tables again from the last runs.
 
+<!-- results table: written by scripts/datasheet_table.py from the last sign-off runs; run make datasheet -->
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | `settle_full_scale` | at most 10 ns | 9.37 ns | 39.5 ns, ff_hot | schematic | missed, pending |
@@ -65,6 +66,7 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 | `settle_full_scale_extracted` | at most 10 ns | 10.2 ns | 39.5 ns, ff_hot | extracted | missed, pending |
 | `settle_quarter_scale_extracted` | at most 10 ns | 10.1 ns | 39.5 ns, ss_cold | extracted | missed, pending |
 | `model_agreement_extracted` | at most 2 mV | 0.23 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
+<!-- end of results table -->
 
 Every cell passes DRC with the kit's KLayout deck and matches its schematic in LVS (ringamp 28 devices, dzbias 7, cmfb 22).
 
