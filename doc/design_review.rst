@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews, each working concrete failing cases by hand from the
+Four reviews, each working concrete failing cases from the
 specification and the plan under review alone, found the cases below. The table keeps each
 case that held for the plan, its severity, what was done about it, and the test
 or run in this project that covers it. Where a run has not been built yet, the
@@ -252,3 +252,90 @@ survives its review is found.
      - Minor
      - Corrected in the next plan.
      - None.
+
+Fourth review: the regulated drop
+---------------------------------
+
+The second bias plan in ``doc/ringamp_bias.rst`` was reviewed from the
+specification and the plan alone. The reviewer rebuilt stage 2, the rewired
+branch, the replica and the two loops from the plan's sizes in plain ngspice
+decks against the kit's models (not kept in the project); its stage 2 came
+within 5 % of the plan's corner table. The plan was withdrawn before any of it
+was built, and the first-cut ring amplifier stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The N1-gated devices in series with the bypass sources pass about 5 %
+       of the stage-2 current: fully on at ff_hot they take 12 and 13 uA a
+       half and the drop falls from 0.97 to 0.94 V, against 110 to 125 uA
+       needed for 0.42 times VDDR (62 to 70 uA at ff_cold). Devices wide
+       enough add 2.0 to 3.3 um2 of gate to N1 at every corner.
+     - Serious
+     - Withdrawn. A next plan drops or resizes the N1-gated devices and runs
+       tt settling with the added N1 load.
+     - The reviewer's DC sweeps of stage 2; not a project run.
+   * - D2
+     - The replica's stage 1, input on output, loads the node that the balance
+       OTA drives with 0.9 to 1.6 kohm, so the loop gain is 1.8 at tt and
+       0.12 at ff_hot. The replica midpoint sits 53 to 84 mV below VCM, and
+       single-ended sensing doubles that error in the drop.
+     - Serious
+     - Withdrawn. Drive a stage-2-only replica from the OTA and sense the drop
+       differentially.
+     - The reviewer's dead-zone bias operating point at five corners.
+   * - D3
+     - With D2 fixed, the balance loop limit-cycles at ff_hot (drop 0.28 to
+       0.78 V after 1.5 us). 5 pF on its gate settles it in 342 ns, 20 pF in
+       794 ns, beyond the 20-cycle wake-up, with DZBN overshooting to 1.02 or
+       1.30 V.
+     - Serious
+     - Withdrawn. A dominant pole on the balance loop, a slower drop loop, and
+       DZBN held low until the balance loop has settled.
+     - The reviewer's power-up transients; the wakeup row would cover it.
+   * - D4
+     - The target 0.42 times VDDR is 0.50 V at tt, under the tt self-biased
+       drop, so the bypass runs at 4 to 8 uA a half at tt and lowers the drop
+       to 0.47 to 0.49 V, where the resistor runs above give 10 to 11 ns.
+     - Serious
+     - Withdrawn. A target above the tt drop (about 0.45 times VDDR) and an
+       OTA that can take DZBN to VSSA.
+     - Settle bench at tt (9.42 ns with the first cut); resistor runs in
+       ``doc/design_notes.rst``.
+   * - D5
+     - Stage 1 at 1.3 times with loads at 0.7 times adds 92 uA at tt, and the
+       new dead-zone bias 113 uA, so power reaches about 1.19 mW at tt.
+     - Serious
+     - Withdrawn. Stage 1 unchanged and a dead-zone bias of about 40 uA.
+     - Power row at tt (0.93 mW with the first cut).
+   * - D6
+     - Nothing in the plan closes the ss corners: no current around the
+       resistor brings ss_hot under 17 ns, the trim change with extra resistor
+       current leaves ss_cold at 24 to 35 ns, and a 1.27 times stage-1 current
+       would give about 13.5 and 19 ns at best.
+     - Serious
+     - None in this plan. The ss corners need a plan of their own; the settle
+       rows stay in ``signoff/pending``.
+     - Settle bench at ss_hot and ss_cold; runs in ``doc/design_notes.rst``.
+   * - D7
+     - 40 mismatch samples at ff spread the regulated drop by 23 mV sigma
+       (0.547 to 0.634 V at ff_hot), dominated by the 1.5/0.13 um bypass nMOS.
+     - Minor
+     - Bypass sources and their bias generator at L of 0.5 um or more, the
+       replica from the same unit devices.
+     - Project row ``ringamp_lock`` would cover it once built.
+   * - D8
+     - The ideal-current runs that close the ff corners correspond to drops of
+       about 0.65 to 0.67 V, not the 0.55 V the target gives there; no ff run
+       exists at the plan's target.
+     - Minor
+     - Run both ff corners at the chosen target before fixing it.
+     - Not run.
+

@@ -189,3 +189,41 @@ what the next plan must address at ss_cold:
   corner and has 1 degree of phase margin at ss_cold, and the differential loop
   gain at ff_hot is 24 dB against 45 dB at tt. The next plan starts from these
   two figures.
+
+Second plan: a regulated drop
+-----------------------------
+
+The fourth attempt (``doc/design_notes.rst``) found that the drop which
+settles fast stays near 0.42 times VDDR at tt and at both ff corners, with the
+stage-2 drains 0.33 to 0.40 V from their rails, and that an ideal current
+taken out of N2P and returned into N2N (90 uA a half at ff_hot, 40 uA at
+ff_cold, none at tt) closes both ff corners without touching tt. The second
+plan built on that:
+
+1. The starved branch of each half is rewired to take current around the
+   resistor, a pMOS source on DZBP into N2N and an nMOS sink on DZBN out of
+   N2P, each still behind its N1-gated device.
+2. dzbias holds a quarter-width replica of one half at balance (stage 1 with
+   its input on its output, stage 2, a resistor four times as long) and two
+   loops. A five-transistor OTA sets the replica's stage-2 gate so that the
+   replica resistor's midpoint sits at VCM, and a second OTA drives DZBN and
+   DZBP so that the replica's drop is 0.42 times VDDR from an rsil divider.
+3. The common-mode loop gets 1 pF from TRIM to VSSA and a 3 um trim device,
+   and stage 1 is 1.3 times wider with its loads at 0.7 times.
+
+Its review (fourth review in ``doc/design_review.rst``) rebuilt the circuits
+from the plan's sizes and found it serious on seven counts: the N1-gated
+devices pass about 12 uA where 110 to 125 uA are needed at ff_hot, the
+replica's stage 1 loads the balance loop to a loop gain of 0.12 at ff_hot, the
+loops have no compensation and oscillate once that is fixed, the drop loop
+stays on at tt and lowers the tt drop to 0.47 to 0.49 V, the tt power comes to
+1.19 mW, nothing in the plan closes the ss corners, and a 40-sample mismatch
+run spreads the drop by 23 mV sigma at ff. The plan was withdrawn before any
+of it was built.
+
+A reworked plan keeps the regulation but changes its parts: a replica of stage
+2 alone driven by a compensated OTA, the drop sensed differentially against a
+target above the tt drop (about 0.45 times VDDR), bypass sources of at least
+0.5 um length sized for 125 uA without loading N1, and a dead-zone bias of
+about 40 uA. The ss corners need a plan of their own, because neither the drop
+nor the trim change moves them under 17 ns.
