@@ -295,8 +295,8 @@ The operating point needed the transient fallback at ss_cold and ff_hot
    to ngspice's transient operating point, and 2 of the 20 ss_cold gain
    samples stopped there with a timestep too small. In phase 1 the tail-pair
    sources and a few other nodes sit between off devices, whose leakage at
-   -40 C is far below gmin, and setting every node to the fallback's own
-   solution did not help. A 100 Gohm shunt from every node to ground
+   -40 C is far below gmin, and in an exploration copy at ss_cold a nodeset of
+   every node at the fallback's own solution did not help. A 100 Gohm shunt from every node to ground
    (``rshunt=1e11`` in the sign-off options) gives them a DC path, and source
    stepping then converges in each of those runs (settle, stability and
    function at ss_cold, settle at ff_hot, ring amplifier and gain at ss_cold
@@ -487,6 +487,19 @@ The kit cells make the sequencer benches slow
    (power at tt 50 s with d_cosim, 512 s with the cells, partly because it now
    waits for READY). These four decks use ngspice's KLU solver, which ran the
    power bench at tt in 348 s.
+
+CI took 42.5 minutes
+   With the 42-cell sequencer the wake-up and start-up benches ran 40 cycles
+   at 660 to 910 s a corner, and the five start-up runs, which sign-off starts
+   last, set the end of a 42.5-minute CI. Three changes brought the clean-clone
+   CI to 15.3 minutes on 8 cores: the sequencer went to 33 cells with CLK
+   stopped at its first gate in power-down, the 100 Gohm shunt ended the
+   transient fallbacks and the failed ss_cold samples, and the wake-up and
+   start-up benches now stop 26 cycles after the release with a 200 ps step
+   limit. Against the 50 ps default at tt that limit moved no sampled output by
+   more than 0.04 mV, and the shorter record changed no figure (wakeup and
+   startup, tt and ff_cold, schematic). A looser reltol of 3e-4 was rejected,
+   because it moved the output common mode by 0.12 mV.
 
 The clock gates had no gating check
    OpenSTA infers a clock-gating check on an AND or NAND gate only when the
