@@ -71,7 +71,7 @@ plots: layout
 # The datasheet's table and curves, from the last sign-off runs (needs python3-matplotlib)
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/pitra build/signoff/core --readme README.md
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/pitra doc
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/pitra doc --settle-run build/signoff/core --settle-row settle_full_scale_extracted
 
 # Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -188,13 +188,14 @@ Curves
 ------
 
 Every curve is drawn by ``scripts/plot_datasheet.py`` from the |run|, which
-simulates the stage's schematic.
+simulates the stage's schematic, but the settling curve, which comes from the
+|settle_run| with the drawn ringamp, dzbias and cmfb.
 
 .. figure:: datasheet_settle.png
    :width: 600
 
-   Full-scale settling from the settle bench (|settle_netlist|) at tt and at
-   |settle_worst|, the worst corner of the full-scale settling row. Each
+   Full-scale settling from the settle bench (|settle_netlist| core) at tt and
+   at |settle_worst|, the worst corner of the full-scale settling row. Each
    curve is the error of the differential output from its own final value,
    for a step from the opposite output. The grey band is plus and minus 1 mV
    and the red line the 10 ns limit.

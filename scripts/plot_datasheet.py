@@ -81,9 +81,9 @@ def save(figure, path):
     print(f"plot_datasheet: wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
-def settle_plot(run, image):
+def settle_plot(run, image, row_name="settle_full_scale"):
     """Full-scale steps of the settle bench at tt and at the row's worst corner."""
-    row, values, _, netlist = run.figures("settle_full_scale")
+    row, values, _, netlist = run.figures(row_name)
     worst_corner = table.corner_of(table.worst(row, values)[1])
     corners = [table.TYPICAL] + ([worst_corner] if worst_corner != table.TYPICAL else [])
     figure, axes = plot.subplots(1, len(corners), figsize=SIZE, sharey=True, squeeze=False)
@@ -111,7 +111,8 @@ def settle_plot(run, image):
     axes[0][0].set_ylabel("error from final (mV)")
     figure.suptitle("Full-scale settling, settle bench", fontsize=10)
     save(figure, image)
-    return {"settle_worst": worst_corner, "settle_netlist": netlist}
+    return {"settle_worst": worst_corner, "settle_netlist": netlist,
+            "settle_run": f"sign-off run of signoff/{run.name}.toml (verdict {run.report['verdict']})"}
 
 
 def gain_plot(run, image):
@@ -278,12 +279,15 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="build/signoff/pitra")
     parser.add_argument("doc", nargs="?", default="doc")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--settle-run", help="draw the settling curve from this run instead (the drawn core)")
+    parser.add_argument("--settle-row", default="settle_full_scale")
     arguments = parser.parse_args(argv)
     found = {}
     try:
         run = Run(arguments.run, arguments.root)
-        for name, draw in (("settle", settle_plot), ("gain", gain_plot), ("noise", noise_plot),
-                           ("wakeup", wakeup_plot)):
+        settle_run = Run(arguments.settle_run, arguments.root) if arguments.settle_run else run
+        found.update(settle_plot(settle_run, os.path.join(arguments.doc, "datasheet_settle.png"), arguments.settle_row))
+        for name, draw in (("gain", gain_plot), ("noise", noise_plot), ("wakeup", wakeup_plot)):
             found.update(draw(run, os.path.join(arguments.doc, f"datasheet_{name}.png")))
     except (table.DatasheetError, measure.MeasureError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

@@ -175,3 +175,11 @@ def test_readme_markers_fail(tmp_path, body):
     assert table.main([str(run), "--root", str(tmp_path), "--pending", str(tmp_path / "signoff" / "pending"),
                        "--output", str(tmp_path / "table.rst"), "--readme", str(readme)]) == 1
     assert readme.read_text() == text
+
+
+def test_plot_settle_row_missing_fails(tmp_path):
+    print("curves: a settling row that the configuration lacks must fail")
+    run = write_run(tmp_path, "settle_full_scale,tt,9.4,ns,schematic\n")
+    assert plot_datasheet.main([str(run), str(tmp_path), "--root", str(tmp_path),
+                                "--settle-run", str(run), "--settle-row", "settle_full_scale_extracted"]) == 1
+    assert not (tmp_path / "datasheet_settle.png").exists()
