@@ -312,10 +312,20 @@ Crossing corners
    bias, capnet, clkgen, cmfb and sampler benches pass at every crossing. The
    whole stage misses as it does at the sign-off corners: settling takes 20.7
    to 39.5 ns, and at ss, 1.08 V, -40 C with fast passives the common mode
-   limit-cycles at 328 mV peak to peak. The benches' own load-clock driver
-   skews LD and LDB by 78 to 82 ps at the slow-cold and sf crossings, against
-   the 60 ps that its test allows. These stay listed in ``signoff/pending``
-   with the corner work.
+   limit-cycles at 328 mV peak to peak. These stay listed in
+   ``signoff/pending`` with the corner work.
+
+The load-clock driver skewed its two phases at the sf crossings
+   The benches' next-stage load driver makes LDB through one inverter more
+   than LD, and at sf_cold, sf_hot and ss with fast passives LDB lagged by 78
+   to 82 ps, against the 60 ps that its block bench allows. Its first inverter
+   on the LDB side is now 1/2 um instead of 0.3/0.6 um, which leaves the edges
+   into the loads as they were and the skew at 52 ps or less at the seven
+   crossings and the five sign-off corners (``tests/blocks/lddrv_tb.sp``).
+   ``make crossings`` then found every block bench passing. The settle and
+   stability figures there moved by under 1 %, and the ring-amplifier bench at
+   ss with fast passives, which does not settle at all, from 37.1 to 39.5 ns
+   (``review/results/crossings.txt``).
 
 Drawn core
 ----------
