@@ -35,16 +35,16 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 <!-- results table: written by scripts/datasheet_table.py from the last sign-off runs; run make datasheet -->
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| `settle_full_scale` | at most 10 ns | 9.42 ns | 39.5 ns, ff_hot | schematic | missed, pending |
-| `settle_quarter_scale` | at most 10 ns | 8.95 ns | 39.5 ns, ss_cold | schematic | missed, pending |
-| `settle_60msps` (stretch) | at most 6.5 ns | 9.42 ns | tt only | schematic | missed (stretch) |
+| `settle_full_scale` | at most 10 ns | 9.41 ns | 39.5 ns, ff_hot | schematic | missed, pending |
+| `settle_quarter_scale` | at most 10 ns | 8.96 ns | 39.5 ns, ss_cold | schematic | missed, pending |
+| `settle_60msps` (stretch) | at most 6.5 ns | 9.41 ns | tt only | schematic | missed (stretch) |
 | `gain_error` | -1 to 1 % | -0.404 % | -32.6 %, ff_hot | schematic | missed, pending |
-| `gain_error_mismatch` | -1 to 1 %, mean ± 3 sigma of 20 samples | -0.815 to -0.103 % | -35.3 %, ff_hot, 3sigma of 20 samples | schematic | missed, pending |
+| `gain_error_mismatch` | -1 to 1 %, mean ± 3 sigma of 20 samples | -0.816 to -0.102 % | -35.3 %, ff_hot, 3sigma of 20 samples | schematic | missed, pending |
 | `input_noise` | at most 200 uV | 108 uV at temp=125 | 115 uV, ff_hot temp=125 | schematic, estimate | met |
 | `power` | at most 1 mW | 0.929 mW | tt only | schematic | met |
 | `powerdown_current` | at most 5 uA | not run at tt | 3.87 uA, ff_hot | schematic | met |
 | `wakeup` | at most 20 cycles | 15 cycles | 41 cycles, ss_hot | schematic | missed, pending |
-| `model_agreement` | at most 2 mV | 0.217 mV | 11.9 mV, ff_hot | model and schematic | missed, pending |
+| `model_agreement` | at most 2 mV | 0.241 mV | 11.9 mV, ff_hot | model and schematic | missed, pending |
 | `pipeline_sndr` (stretch) | at least 60 dB | 64.3 dB | tt only | model and schematic | met (stretch) |
 | `function_typical` | at most 6 mV | 1.95 mV | tt only | schematic | met |
 | `function` | at most 6 mV | 1.95 mV | 144 mV, ff_hot | schematic | missed, pending |
@@ -56,17 +56,17 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 | `flow_hold_slack` | at least 0 ns | 0.119 ns | tt only | routed gates | met |
 | `flow_derate` | at least 5 % | 5 % | tt only | routed gates | met |
 | `flow_route_violations` | at most 0 violations | 0 violations | tt only | routed gates | met |
-| `output_common_mode` | at most 30 mV | 4.2 mV | 69 mV, ss_cold | schematic | missed, pending |
-| `stage2_current_cold` | at least 20 uA | not run at tt | 32.7 uA, ss_cold | schematic | met |
+| `output_common_mode` | at most 30 mV | 4.2 mV | 69.1 mV, ss_cold | schematic | missed, pending |
+| `stage2_current_cold` | at least 20 uA | not run at tt | 32.6 uA, ss_cold | schematic | met |
 | `ringamp_lock` | at most 1 mV, every one of 20 samples | not run at tt | 5.23 mV, ff_hot sample 7 | schematic | missed, pending |
 | `flow_gating_slack` | at least 0 ns | 0.129 ns | tt only | routed gates | met |
 | `model_cap_ratio` | 7.92 to 8.08 ratio | 8 ratio | tt only | model and schematic | met |
 | `cmfb_sensing` | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed, pending |
-| `ringamp_ripple` | at most 1 mV | 0.00151 mV | 12.2 mV, ss_cold | extracted | missed, pending |
+| `ringamp_ripple` | at most 1 mV | 0.00151 mV | 12.1 mV, ss_cold | extracted | missed, pending |
 | `dzbias_startup` | at most 100 ns | 35.4 ns | 63.2 ns, ss_hot | extracted | met |
 | `settle_full_scale_extracted` | at most 10 ns | 10.2 ns | 39.5 ns, ff_hot | extracted | missed, pending |
 | `settle_quarter_scale_extracted` | at most 10 ns | 10.1 ns | 39.5 ns, ss_cold | extracted | missed, pending |
-| `model_agreement_extracted` | at most 2 mV | 0.226 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
+| `model_agreement_extracted` | at most 2 mV | 0.24 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
 <!-- end of results table -->
 
 Every cell passes DRC with the kit's KLayout deck and matches its schematic in LVS (ringamp 28 devices, dzbias 7, cmfb 22).
@@ -155,20 +155,20 @@ make test
 
 ## CPU time
 
-The last clean-clone CI run took 15.3 minutes on 8 cores, against the 30 minutes that the specification aims at. The ngspice analysis time of the stage configuration's deck benches in that run, summed over corners and samples:
+The clean-clone CI run that made the figures above took 18.5 minutes on 8 cores, against the 30 minutes that the specification aims at (an earlier run of nearly the same tree took 15.3 minutes). The ngspice analysis time of the stage configuration's deck benches in that run, summed over corners and samples:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| function | 5 | 229 |
-| gain (with 100 mismatch samples) | 105 | 1,238 |
-| noise | 3 | 5 |
-| pdcurrent | 1 | 129 |
-| power | 1 | 231 |
-| ringamp (40 mismatch samples) | 40 | 791 |
-| settle | 5 | 138 |
-| stability | 5 | 109 |
-| startup | 5 | 1,198 |
-| wakeup | 5 | 925 |
+| function | 5 | 184 |
+| gain (with 100 mismatch samples) | 105 | 2,358 |
+| noise | 3 | 10 |
+| pdcurrent | 1 | 173 |
+| power | 1 | 263 |
+| ringamp (40 mismatch samples) | 40 | 672 |
+| settle | 5 | 268 |
+| stability | 5 | 86 |
+| startup | 5 | 858 |
+| wakeup | 5 | 1,070 |
 
 The wake-up and start-up benches carry the sequencer as 33 kit cells and end 26 cycles after the release, with a 200 ps step limit. They took 660 to 910 s a corner, and CI 42.5 minutes, when they ran 40 cycles with the 42-cell sequencer and some slow-corner operating points fell back to a transient. The command benches (model at every corner, sndr, seqbench, flow) are not in the table. CI prints the table for every run (`scripts/bench_times.py`), and `make cpu` measures the CPU time per simulated clock cycle.
 
