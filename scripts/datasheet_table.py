@@ -341,6 +341,9 @@ def table_rows(run, root, reasons):
                   f"({len(values)} values, {len(gaps)} runs with none)")
         typical, worst_corner = figure_columns(row, values, gaps)
         reason = pending_reason(reasons, name, row["name"])
+        # Sign-off refuses a pending row for a stretch row, so one stands under its own name.
+        if reason is None and row.get("stretch"):
+            reason = reasons.get(row["name"])
         status = word + (" (stretch)" if row.get("stretch") else "") + (", pending" if reason else "")
         rows.append({
             "name": row["name"],

@@ -183,3 +183,15 @@ def test_plot_settle_row_missing_fails(tmp_path):
     assert plot_datasheet.main([str(run), str(tmp_path), "--root", str(tmp_path),
                                 "--settle-run", str(run), "--settle-row", "settle_full_scale_extracted"]) == 1
     assert not (tmp_path / "datasheet_settle.png").exists()
+
+
+def test_stretch_row_pending_by_name(tmp_path):
+    print("table: a stretch row listed under its own name in pending reads pending, a bound row does not")
+    run = write_run(tmp_path, "settle_full_scale,tt,9.4,ns,schematic\n")
+    pending = tmp_path / "signoff" / "pending"
+    pending.write_text("# open items\npipeline_sndr  stretch, not built yet\nsettle_full_scale  not a spec key\n")
+    output = tmp_path / "table.rst"
+    assert table.main([str(run), "--root", str(tmp_path), "--pending", str(pending), "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "not built (stretch), pending" in text
+    assert "met, pending" not in text

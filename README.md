@@ -37,7 +37,7 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 |---|---|---|---|---|---|
 | `settle_full_scale` | at most 10 ns | 9.41 ns | 39.5 ns, ff_hot | schematic | missed, pending |
 | `settle_quarter_scale` | at most 10 ns | 8.96 ns | 39.5 ns, ss_cold | schematic | missed, pending |
-| `settle_60msps` (stretch) | at most 6.5 ns | 9.41 ns | tt only | schematic | missed (stretch) |
+| `settle_60msps` (stretch) | at most 6.5 ns | 9.41 ns | tt only | schematic | missed (stretch), pending |
 | `gain_error` | -1 to 1 % | -0.404 % | -32.6 %, ff_hot | schematic | missed, pending |
 | `gain_error_mismatch` | -1 to 1 %, mean ± 3 sigma of 20 samples | -0.816 to -0.102 % | -35.3 %, ff_hot, 3sigma of 20 samples | schematic | missed, pending |
 | `input_noise` | at most 200 uV | 108 uV at temp=125 | 115 uV, ff_hot temp=125 | schematic, estimate | met |
