@@ -168,7 +168,8 @@ settling, gain, function, stability, wake-up and start-up rows at the slow and
 fast corners, where the ring amplifier limit-cycles (ss_cold) or creeps
 (ff_hot). With the extracted core the settle bench gives 10.2 ns at tt (core
 configuration), just above the 10 ns row, because the drawn stage-1 output
-carries more capacitance than the schematic's estimate. Stretch rows gate
+carries more capacitance than the schematic's estimate. With the drawn core
+the gain error with mismatch also misses the 1 % limit at tt. Stretch rows gate
 nothing.
 
 .. include:: datasheet_table.rst

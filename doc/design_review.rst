@@ -109,7 +109,9 @@ First review
      - Minor
      - Every unit capacitor is its own instance, and the gain budget counts 0.25 %
        at 3 sigma.
-     - The row ``gain_error_mismatch`` draws 20 samples at every corner.
+     - The row ``gain_error_mismatch`` draws 20 samples at every corner, on the
+       schematic only; sign-off does not run the drawn core with mismatch, which
+       misses the row at tt.
    * - R12
      - A hard power-switch turn-on into the VDDR decoupling draws tens of mA.
      - Minor

@@ -1,6 +1,6 @@
 # Pitra
 
-Pitra is the residue amplifier between the two stages of a 40 MS/s pipelined-SAR ADC for an industrial motor-control chip. It amplifies the residue by exactly 8 and settles to 1 mV in 10 ns. It is a pseudo-differential switched-capacitor stage around two self-biased ring amplifiers, in IHP SG13G2 with sg13_lv MOS, rsil resistors and cap_cmim capacitors. It runs from 1.08 V to 1.32 V over a junction range of -40 C to 125 C, and it wakes up from power-down in a defined number of clock cycles.
+Pitra is the residue amplifier between the two stages of a 40 MS/s pipelined-SAR ADC for an industrial motor-control chip. It amplifies the residue by exactly 8 and is meant to settle to 1 mV in 10 ns, which the drawn stage misses at every corner today. It is a pseudo-differential switched-capacitor stage around two self-biased ring amplifiers, in IHP SG13G2 with sg13_lv MOS, rsil resistors and cap_cmim capacitors. It runs from 1.08 V to 1.32 V over a junction range of -40 C to 125 C, and it wakes up from power-down in a defined number of clock cycles.
 
 Every block is transistors, the ring amplifier, its dead-zone bias and the common-mode feedback are drawn, and a real-number model of the stage and a self-checking sequencer bench come with it. The whole stage amplifies a full-scale sequence at the typical corner, but the slow and fast corners are still open. The table below shows where each row stands, `doc/datasheet.rst` is the user guide, and `doc/ringamp_bias.rst` with `doc/design_notes.rst` shows what was tried at the corners.
 
