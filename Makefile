@@ -83,12 +83,18 @@ clean:
 # Ring-amplifier core layout from the Magic script, and each drawn cell's schematic without its estimated wire loads
 .PHONY: layout
 layout: build/layout/cmfb.gds build/layout/ringamp.gds build/layout/dzbias.gds \
-	build/layout/cmfb.spice build/layout/ringamp.spice build/layout/dzbias.spice
+	build/layout/cmfb.spice build/layout/ringamp.spice build/layout/dzbias.spice build/layout/wide_space.txt
 
 # One Magic run writes every cell
 build/layout/cmfb.gds build/layout/ringamp.gds build/layout/dzbias.gds build/layout/core.gds &: layout/core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+
+# The kit's wide-line spacing rules (Metal1 and Metal(n) rules e and f), which its KLayout
+# deck does not measure between two lines that are both wide; any marker fails the build
+build/layout/wide_space.txt: build/layout/ringamp.gds build/layout/dzbias.gds build/layout/cmfb.gds scripts/wide_space.py
+	$(PYTHON) scripts/wide_space.py build/layout/ringamp.gds build/layout/dzbias.gds build/layout/cmfb.gds > $@.new; \
+	status=$$?; cat $@.new; test $$status -eq 0 && mv $@.new $@
 
 build/layout/%.spice: circuits/%.spice
 	mkdir -p build/layout

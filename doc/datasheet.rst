@@ -236,7 +236,9 @@ simulates the stage's schematic, but the settling curve, which comes from the
    ring-amplifier halves as instances of one cell in the same orientation,
    the dead-zone bias between them and the common-mode feedback above. Each
    cell is DRC clean and matches its schematic in LVS in the sign-off run of
-   ``signoff/core.toml``. The picture is not wired between the cells, and the
+   ``signoff/core.toml``, and ``scripts/wide_space.py`` finds no marker of the
+   wide-line spacing rules, which the kit's deck does not measure between two
+   wide lines, in ``make layout``. The picture is not wired between the cells, and the
    capacitor array and switches stay schematic.
 
 .. include:: datasheet_figures.rst

@@ -344,6 +344,19 @@ The kit's MOS generator draws narrow short fingers that fail DRC
    device are joined in metal1 as well as metal2, and every rsil contact's
    metal2 is widened to the minimum area (``layout/core.tcl``).
 
+MIM bottom plates over 10 um wide need 0.6 um between them
+   The kit's cap_cmim generator draws the Metal5 bottom plate 0.6 um past the
+   MIM on every side, so the plates of the two 10 um holding capacitors of
+   dzbias are 11.2 um wide and fall under Metal(n) rule f: 0.6 um of space
+   beside a line wider than 10 um over a run of more than 10 um. The kit's
+   KLayout deck (``run_drc.py``, deep and flat) finds nothing where both lines
+   are wide: not two such plates 0.3 um apart, nor two 0.5 um Metal2 lines
+   0.22 um apart under rule e, though it flags a 1 um line 0.3 um beside a
+   plate. The layout script keeps 2 um between the MIM edges, 0.8 um between
+   the plates, and ``scripts/wide_space.py`` measures rules e and f of Metal1
+   to Metal5 from the wide part of each line to every other line in ``make
+   layout``.
+
 The drawn ring amplifier carries seven times the estimated N1 load
    The C-only extraction of the drawn ringamp gives 22 fF on N1 (16 fF of it
    to the supplies), 12 fF on each end of the dead-zone resistor and 9 to

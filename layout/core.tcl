@@ -459,8 +459,11 @@ proc dzbias {} {
     }
     foreach x $dummies {reach nsd.VSSA $x 2}
 
-    # Place the two holding capacitors above the devices, tabs facing down
-    foreach {name x bottom top} {XCDP -10.0 pg.DZBP psd.VDDR XCDN 1.5 {pg.VSSA nsd.VSSA} psd.DZBN} {
+    # Place the two holding capacitors above the devices, tabs facing down. Their Metal5
+    # bottom plates reach 0.6 um past the MIM and are wider than 10 um, so beside each other
+    # over more than 10 um they need 0.6 um of space (the kit's Metal(n) rule f); 2 um
+    # between the MIM edges leaves 0.8 um between the plates.
+    foreach {name x bottom top} {XCDP -10.5 pg.DZBP psd.VDDR XCDN 1.5 {pg.VSSA nsd.VSSA} psd.DZBN} {
         lassign [mim $name $x 17.8 10.0 -1] xbottom xtop end
         riser $xbottom $bottom $end
         riser $xtop $top $end

@@ -19,6 +19,14 @@ if ! /usr/bin/python3 -c "import numpy, matplotlib" 2>/dev/null; then
     apt-get install -y -qq python3-numpy python3-matplotlib >/dev/null
 fi
 
+# KLayout's Python module, which the wide-line spacing check of the layout uses, comes with KLayout
+if ! /usr/bin/python3 -c "import klayout.db" 2>/dev/null; then
+    echo "setup: installing klayout"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq klayout >/dev/null
+fi
+
 # Check the tools that the machine provides
 for tool in ngspice iverilog vvp signoff make magic; do
     if ! command -v "$tool" >/dev/null 2>&1; then

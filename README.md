@@ -69,7 +69,7 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 | `model_agreement_extracted` | at most 2 mV | 0.24 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
 <!-- end of results table -->
 
-Every cell passes DRC with the kit's KLayout deck and matches its schematic in LVS (ringamp 28 devices, dzbias 7, cmfb 22).
+Every cell passes DRC with the kit's KLayout deck and matches its schematic in LVS (ringamp 28 devices, dzbias 7, cmfb 22). The deck does not measure the wide-line spacing rules of Metal1 to Metal5 (rules e and f of Metal1 and Metal(n) in the kit's design rules) between two lines that are both wider than the rule's width (it flags a narrow line beside a wide one), so `scripts/wide_space.py` measures those rules on the three cells in `make layout` and fails the build on any marker. It finds none in the cells as drawn now; the two 10 um holding capacitors of dzbias keep 0.8 um between their Metal5 plates, against the 0.6 um of Metal(n) rule f.
 
 ![Full-scale settling at tt](doc/settle_tt.png)
 
@@ -92,7 +92,7 @@ The project adds rows of its own:
 
 ![core layout](doc/core_layout.png)
 
-The core as `layout/core.tcl` draws it: the two ring-amplifier halves, instances of one cell in the same orientation (40 by 41 um each), the dead-zone bias between them (45 by 33 um) and the common-mode feedback above (44 by 35 um). Every dead-zone and replica resistor is a row of 25 um rsil unit bars of one orientation, with a shorted dummy bar at each end, and the stage-1 and stage-2 devices sit between dummies. The three cells are DRC clean and match their schematics in LVS in `signoff/core.toml`; the picture is not wired between the cells. `make plots` draws it again from the built GDS with `scripts/plot_layout.py`.
+The core as `layout/core.tcl` draws it: the two ring-amplifier halves, instances of one cell in the same orientation (40 by 41 um each), the dead-zone bias between them (45.5 by 33 um) and the common-mode feedback above (44 by 35 um). Every dead-zone and replica resistor is a row of 25 um rsil unit bars of one orientation, with a shorted dummy bar at each end, and the stage-1 and stage-2 devices sit between dummies. The three cells are DRC clean and match their schematics in LVS in `signoff/core.toml`; the picture is not wired between the cells. `make plots` draws it again from the built GDS with `scripts/plot_layout.py`.
 
 Sign-off gives every bench of a configuration the same netlist of a cell, and the noise row is specified on the schematic, whose deck reads device capacitances by their schematic names. The stage configuration `signoff/pitra.toml` therefore simulates every cell as its schematic with estimated wire loads, and `signoff/core.toml` runs the settle and model benches on the extracted core (listed as a `tool:` item in `signoff/pending`).
 
@@ -115,6 +115,7 @@ The project needs these tools on the machine:
 | `signoff` | The sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | Every bench |
 | Magic with the kit's tech files | The core layout from `layout/core.tcl` |
+| KLayout with its Python module | The layout's wide-line spacing check, `scripts/wide_space.py`, and the layout plots |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | The sequencer's flow, `flow/run_flow.sh` |
 | Icarus Verilog 13 | The stage model, the converter model, the sequencer bench and reset test |
 | Yosys with the kit's standard-cell Liberty | The sequencer as kit cells for the transistor benches |
@@ -136,7 +137,7 @@ Run the tests, the same command that CI runs (it builds the sequencer, tests the
 make test
 ```
 
-`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` (CI does this before sign-off). `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners with a 5 % derate (about 2 minutes; sign-off runs the same script as its `flow` bench). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle. `make datasheet` writes the datasheet's electrical table and curves from the last sign-off runs.
+`make typical CORNER=ss_cold` runs the same benches at another corner. `make layout` draws the core cells into `build/layout` and checks their wide-line spacing (CI does this before sign-off). `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners with a 5 % derate (about 2 minutes; sign-off runs the same script as its `flow` bench). `make review` reruns the operating-point table, the switch on-resistance sweep and the loop-gain table (differential and common-mode loop gain, crossover and margins at the five corners) into `review/results`. `make crossings` runs the block benches, the ring-amplifier bench, and the settle and stability benches at seven crossing corners (`review/crossings.toml`) into `review/results/crossings.txt`. `make blocks` runs the block benches in `tests/blocks` at tt, outside sign-off. `make cpu` measures the CPU time per simulated clock cycle. `make datasheet` writes the datasheet's electrical table and curves from the last sign-off runs.
 
 ## Files
 
