@@ -63,7 +63,7 @@ Figures come from the last `signoff run` on `signoff/pitra.toml` (every cell as 
 | `model_cap_ratio` | 7.92 to 8.08 ratio | 8 ratio | tt only | model and schematic | met |
 | `cmfb_sensing` | at most 30 mV | 23.7 mV | 31.4 mV, ff_hot | extracted | missed, pending |
 | `ringamp_ripple` | at most 1 mV | 0.00151 mV | 12.1 mV, ss_cold | extracted | missed, pending |
-| `dzbias_startup` | at most 100 ns | 35.4 ns | 63.2 ns, ss_hot | extracted | met |
+| `dzbias_startup` | at most 100 ns | 35.4 ns | 63.1 ns, ss_hot | extracted | met |
 | `settle_full_scale_extracted` | at most 10 ns | 10.2 ns | 39.5 ns, ff_hot | extracted | missed, pending |
 | `settle_quarter_scale_extracted` | at most 10 ns | 10.1 ns | 39.5 ns, ss_cold | extracted | missed, pending |
 | `model_agreement_extracted` | at most 2 mV | 0.24 mV | 17.1 mV, ff_hot | model and extracted | missed, pending |
