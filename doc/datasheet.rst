@@ -238,7 +238,7 @@ simulates the stage's schematic, but the settling curve, which comes from the
    cell is DRC clean and matches its schematic in LVS in the sign-off run of
    ``signoff/core.toml``, and ``scripts/wide_space.py`` finds no marker of the
    wide-line spacing rules, which the kit's deck does not measure between two
-   wide lines, in ``make layout``. The picture is not wired between the cells, and the
-   capacitor array and switches stay schematic.
+   wide lines, in ``make layout``. The picture is not wired between the cells,
+   and the capacitor array and switches stay schematic.
 
 .. include:: datasheet_figures.rst

@@ -46,9 +46,9 @@ def read_deck(folder):
                 (m.group(1), (int(m.group(2)), int(m.group(3))))
                 for m in re.finditer(r"^(\w+)\s*=\s*get_polygons\((\d+),\s*(\d+)\)", f.read(), re.M)
             )
-    except (OSError, ValueError) as problem:
+        values = table["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as problem:
         raise InputError(f"can't read the kit's deck in {folder}: {problem}")
-    values = table.get("drc_rules", table)
     rules = []
     for name, layer, key in RULES:
         if layer not in layers:
@@ -61,9 +61,9 @@ def read_deck(folder):
     return rules
 
 
-def markers(cell, layer, space, width, run, dbu):
-    """Edge pairs closer than space, over a run longer than run, beside a line wider than width."""
-    metal = db.Region(cell.begin_shapes_rec(layer)).merged()
+def markers(metal, space, width, run, dbu):
+    """Edge pairs of the merged metal closer than space, over a run longer than run, beside a
+    line wider than width."""
     half = int(round(width / 2 / dbu))
     # The parts of the layer wider than width, as the kit's deck finds them
     wide = metal.sized(-half).sized(half)
@@ -104,10 +104,11 @@ def check(path, rules):
     for rule, (number, datatype), space, width, run in rules:
         # A rule on a layer that the cell doesn't use has nothing to measure
         layer = layout.find_layer(number, datatype)
-        if layer is None or db.Region(cell.begin_shapes_rec(layer)).is_empty():
+        metal = db.Region() if layer is None else db.Region(cell.begin_shapes_rec(layer)).merged()
+        if metal.is_empty():
             continue
         seen += 1
-        for pair in markers(cell, layer, space, width, run, layout.dbu):
+        for pair in markers(metal, space, width, run, layout.dbu):
             box = pair.bbox()
             centre = box.center()
             print(
